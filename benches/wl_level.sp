@@ -1,0 +1,135 @@
+* wl_level: selected word-line level in reads and writes through the control path
+
+* ------------------------------------------------------------------
+* wl_level.sp   word-line level through the control path
+* ------------------------------------------------------------------
+
+.include ../spice/row_decoder.sp
+.include ../build/rtl/sram_ctrl.sp
+.include ../spice/wl_driver.sp
+.include ../spice/predecoder.sp
+.include ../spice/replica_timing.sp
+.include ../spice/replica_column.sp
+.include ../spice/bitcell.sp
+.include ../spice/precharge.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vdd=1.2
+.param period=20n
+
+* supplies: the stimulus buffers have their own
+VDD  vdd  0 {vdd}
+VIO  vio  0 {vdd}
+
+* ==================================================================
+* Stimulus: read, write, read, write on row 5 at 50 MHz
+* ==================================================================
+
+VCLK s_clk  0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0
++                 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0 70n 0 70.1n {vdd} 80n {vdd} 80.1n 0)
+VRST s_rst  0 pwl(0 0 3n 0 3.1n {vdd})
+VCE  s_ce   0 pwl(0 {vdd} 85n {vdd} 85.1n 0)
+VWE  s_we   0 pwl(0 0 25n 0 25.1n {vdd} 45n {vdd} 45.1n 0 65n 0 65.1n {vdd})
+VA0  s_a0   0 {vdd}
+VA1  s_a1   0 0
+VA2  s_a2   0 {vdd}
+VA3  s_a3   0 0
+
+XBCLK clk   s_clk vio 0 sg13g2_buf_2
+XBRST rst_n s_rst vio 0 sg13g2_buf_2
+XBCE  ce    s_ce  vio 0 sg13g2_buf_2
+XBWE  we    s_we  vio 0 sg13g2_buf_2
+XBA0  a0    s_a0  vio 0 sg13g2_buf_2
+XBA1  a1    s_a1  vio 0 sg13g2_buf_2
+XBA2  a2    s_a2  vio 0 sg13g2_buf_2
+XBA3  a3    s_a3  vio 0 sg13g2_buf_2
+
+* ==================================================================
+* Control path
+* ==================================================================
+
+XCTRL clk rst_n ce we a0 a1 a2 a3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 done wlen
++     aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
++     weq rd acc vdd 0 sram_ctrl
+XRT clk rst_n acc weq rd rbl rwl wlen wr pre_n sae done vdd 0 replica_timing
+XRC rbl rwl vdd 0 replica_column
+XDEC aq0 aq1 aq2 aq3 wlen rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++    vdd 0 row_decoder
+
+* ==================================================================
+* Row 5 with its precharge
+* ==================================================================
+
+XC0  bl0  blb0  wl5 vdd 0 bitcell
+XC1  bl1  blb1  wl5 vdd 0 bitcell
+XC2  bl2  blb2  wl5 vdd 0 bitcell
+XC3  bl3  blb3  wl5 vdd 0 bitcell
+XC4  bl4  blb4  wl5 vdd 0 bitcell
+XC5  bl5  blb5  wl5 vdd 0 bitcell
+XC6  bl6  blb6  wl5 vdd 0 bitcell
+XC7  bl7  blb7  wl5 vdd 0 bitcell
+XC8  bl8  blb8  wl5 vdd 0 bitcell
+XC9  bl9  blb9  wl5 vdd 0 bitcell
+XC10 bl10 blb10 wl5 vdd 0 bitcell
+XC11 bl11 blb11 wl5 vdd 0 bitcell
+XC12 bl12 blb12 wl5 vdd 0 bitcell
+XC13 bl13 blb13 wl5 vdd 0 bitcell
+XC14 bl14 blb14 wl5 vdd 0 bitcell
+XC15 bl15 blb15 wl5 vdd 0 bitcell
+XP0  pre_n bl0  blb0  vdd 0 precharge
+XP1  pre_n bl1  blb1  vdd 0 precharge
+XP2  pre_n bl2  blb2  vdd 0 precharge
+XP3  pre_n bl3  blb3  vdd 0 precharge
+XP4  pre_n bl4  blb4  vdd 0 precharge
+XP5  pre_n bl5  blb5  vdd 0 precharge
+XP6  pre_n bl6  blb6  vdd 0 precharge
+XP7  pre_n bl7  blb7  vdd 0 precharge
+XP8  pre_n bl8  blb8  vdd 0 precharge
+XP9  pre_n bl9  blb9  vdd 0 precharge
+XP10 pre_n bl10 blb10 vdd 0 precharge
+XP11 pre_n bl11 blb11 vdd 0 precharge
+XP12 pre_n bl12 blb12 vdd 0 precharge
+XP13 pre_n bl13 blb13 vdd 0 precharge
+XP14 pre_n bl14 blb14 vdd 0 precharge
+XP15 pre_n bl15 blb15 vdd 0 precharge
+
+* wire loads, as in the top level
+XCWL  wl5   0 cparasitic c=12f
+XCRWL rwl   0 cparasitic c=12f
+XCRBL rbl   0 cparasitic c=10f
+XCPRE pre_n 0 cparasitic c=15f
+XCEN  wlen  0 cparasitic c=15f
+XCSAE sae   0 cparasitic c=15f
+XCWR  wr    0 cparasitic c=15f
+
+* ==================================================================
+* Measures
+* ==================================================================
+
+.tran 20p 90n 0 100p
+
+* reads: highest word line, so an overshoot counts
+.meas tran wl_read1 max v(wl5) from=10n to=30n
+.meas tran wl_read2 max v(wl5) from=50n to=70n
+.meas tran underdrive_mv param='(vdd - max(wl_read1, wl_read2)) * 1000'
+
+* writes: lowest word line from 2 ns after the edge to the clock's fall
+.meas tran wl_write1 min v(wl5) from=32n to=40n
+.meas tran wl_write2 min v(wl5) from=72n to=80n
+.meas tran write_droop_mv param='(vdd - min(wl_write1, wl_write2)) * 1000'
+
+* RD ahead of WLEN in both reads
+.meas tran rd_rise1   when v(rd)='vdd/2' rise=1
+.meas tran rd_rise2   when v(rd)='vdd/2' rise=2
+.meas tran wlen_rise1 when v(wlen)='vdd/2' rise=1
+.meas tran wlen_rise3 when v(wlen)='vdd/2' rise=3
+.meas tran rd_lead_ns param='min(wlen_rise1 - rd_rise1, wlen_rise3 - rd_rise2) * 1e9'
+
+* word line left when the precharge turns on
+.meas tran wl_pre1 find v(wl5) when v(pre_n)='vdd/2' fall=1
+.meas tran wl_pre2 find v(wl5) when v(pre_n)='vdd/2' fall=2
+.meas tran wl_pre3 find v(wl5) when v(pre_n)='vdd/2' fall=3
+.meas tran wl_pre4 find v(wl5) when v(pre_n)='vdd/2' fall=4
+.meas tran wl_at_precharge_pct param='max(max(wl_pre1, wl_pre2), max(wl_pre3, wl_pre4)) / vdd * 100'
+
+.end

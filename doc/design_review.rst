@@ -1,0 +1,141 @@
+=============================
+sram16x16 design review
+=============================
+
+1. Scope
+========
+
+The plan of the macro was reviewed before any circuit was drawn. Three
+reviewers, each hunting one kind of failure (normal operation; limits,
+errors and mode changes; the budgets), worked concrete cases through the
+plan by hand. A second reading of the plan and the specification later
+added two cases (13 and 14). Every finding below was taken into the design,
+and none eases a limit of the specification.
+
+2. Findings
+===========
+
+The table gives each finding with the case that shows it, its severity,
+the fix, and the bench, row or test that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A write-margin bench with a pull-down-only driver and the precharge on
+       joins BL and BLB through the equaliser (about 0.47 V and 0.83 V at
+       tt), so q never falls and the margin reads near 0. A metastable
+       start reads a margin of VDD.
+     - high
+     - write_driver drives both bitlines, one to VSS and one to VDD. The
+       cell starts from ``.ic``, and a run is void unless ``|q - qb|`` is
+       above 0.8 VDD before each ramp. The ramp rate is given in the bench.
+     - write_margin bench, rows write_margin_wcd and write_margin_3sigma
+   * - 2
+     - RD built as ACC and WEQ reads at full VDD and writes clamped, and no
+       row sees it while RD comes from a source. A late RD lets the word
+       line reach VDD at the start of a read.
+     - high
+     - RD is a register of the read mode, and wl_level runs read, write,
+       read, write through sram_ctrl and replica_timing. RD must lead WLEN
+       by 0.2 ns at ff.
+     - rows wl_underdrive, wl_write_level and rd_lead; planted fault
+       rd_polarity
+   * - 3
+     - With bit (r + c) mod 2, rows of equal parity hold the same word, so a
+       stuck address bit reads back correctly, and the inverse of row 0
+       equals the checkerboard of row 15.
+     - high
+     - All rows are written before the first read, the inverse rows are
+       read 15 first, then rows 2, 1, 4, 7, 8, 11, 14 and 13. Each expected
+       word differs from the last in every bit.
+     - pattern rows; test of every stuck address bit on a behavioural memory
+   * - 4
+     - RST_N cleared only the access flop, so the reset test sees unknown
+       outputs and Q starts unknown.
+     - medium
+     - Every flop of sram_ctrl is cleared by RST_N, and RST_N clears the
+       output latches, so Q is 0 after reset.
+     - Icarus bench of sram_ctrl (RTL and mapped netlist); the pattern
+       bench checks Q = 0 after reset
+   * - 5
+     - 15 to 17 macro runs of about 3,000 devices, 150 sense runs on the
+       whole array and 600 cell runs do not fit 30 minutes of CI.
+     - high
+     - Run counts are planned from measured cost, the sense bench holds one
+       column, Q loads are inverters, transient steps are explicit, and CI
+       prints its elapsed time.
+     - CI log; CPU time of one pattern run at tt and ss in the datasheet
+   * - 6
+     - An NMOS-only clamp may not hold 60 to 150 mV between sf at 1.08 V and
+       0 C and fs at 1.32 V and 85 C.
+     - high
+     - Minimum-length clamp with the driver PMOS sized to centre the level
+       near 95 mV, measured at 5 corners and both supply ends. A series
+       PMOS limiter is the fallback.
+     - row wl_underdrive at 10 points
+   * - 7
+     - The replica bitline lacked the sense-amplifier and write-driver load
+       and RWL carried k cells, so the replica fired early at ss and 0 C.
+     - high
+     - replica_column loads RWL with a dummy row to the 32 access gates of a
+       data word line, and RBL with the junctions of a data bitline and its
+       periphery.
+     - sense bench, rows sense_margin_wcd and sense_margin_3sigma
+   * - 8
+     - Access taken from the last output to toggle passes while a bit reads
+       wrong.
+     - high
+     - A read's access is the time until all 16 bits equal the expected
+       word and hold it. access_ns is printed only with no error.
+     - rows read_access and read_access_hot; test of the access measure
+       with one wrong bit
+   * - 9
+     - An ageing offset of the wrong sign makes the pull-up stronger, and
+       every aged row passes at least as easily as the fresh one.
+     - medium
+     - Tests check that the inner gate is 25 mV above the outer one, and that
+       one kit PMOS at tt shows a |Vth| 25 +- 3 mV higher.
+     - tests of the ageing rewrite
+   * - 10
+     - A level DONE holds the access flop's clear past the next edge, so
+       every second back-to-back write is lost. A clock stopped high leaves
+       RBL floating until it fires SAE.
+     - medium
+     - DONE is gated by ACC, so it ends itself. RBL is precharged whenever
+       RWL is low. The clock stops low in standby.
+     - pattern rows (16 back-to-back writes); standby tail with the clock low
+   * - 11
+     - The read-energy budget left out part of the clock and flops, the
+       bitline swing and the bench buffers.
+     - low
+     - Budget of 3.0 pJ, bench buffers and loads on their own supply.
+     - row read_energy
+   * - 12
+     - A minimum-length input pair has an offset floor from the kit's fixed
+       length mismatch.
+     - low
+     - Input pair at L = 0.26 um.
+     - sense rows
+   * - 13
+     - The worst of two lobes, two write directions or two offset signs has
+       a smaller spread than either, so a 4-sigma row on the worse figure
+       passes near 3.2 sigma.
+     - medium
+     - The benches print each lobe, each write direction and the margin of
+       each read polarity, and each is held to 4 sigma in a row of its own.
+     - rows read_snm_q1_wcd, read_snm_q0_wcd, write0_margin_wcd,
+       write1_margin_wcd, sense_read1_wcd and sense_read0_wcd
+   * - 14
+     - A reset during a write clears the address while the word line is up,
+       so the decoder moves to row 0 and row 0 takes the bitline data.
+     - high
+     - WLEN is gated by RST_N after its delay, and the address flops clear
+       only once WLEN is low.
+     - reset_write bench, row reset_in_write

@@ -1,0 +1,47 @@
+==========================
+sram16x16 design failures
+==========================
+
+Each design failure met while the macro was built is kept here with its
+cause and its fix. Each names the run that showed it.
+
+1. Systematic sense-amplifier offset
+====================================
+
+The sense bench at tt without mismatch (``signoff sim
+signoff/sram16x16.toml sense --corner tt --samples 0``) found an offset of
+31.3 mV on nominal devices. The set-reset latch was driven straight from
+the StrongARM outputs, and its NAND gates load ``outn`` and ``outp``
+differently according to the state they hold (a conducting channel under
+one input, a floating stack under the other). The output that sees the
+larger load falls later, which biases every decision. One inverter was
+placed on each output, so both see the same load in every state, and the
+latch was rebuilt as a NOR latch on the inverted signals. The same run then
+gave -0.18 mV.
+
+2. Replica bitline precharge fighting the replica cells
+=======================================================
+
+Waveforms of the same run showed RBL falling only 1.6 to 2 times as fast as
+the data bitline, not the 4 times that k = 4 should give. The RBL precharge
+PMOS had its gate on RWL, so it stayed on until RWL had risen past
+VDD - |Vtp| and fought the replica cells through the first half of the
+rise. Its gate now follows the replica driver's input through an inverter,
+so it turns off as the driver starts to pull RWL up.
+
+3. RD too close to WLEN at the fast corner
+==========================================
+
+The word-line bench at ff (``signoff sim signoff/sram16x16.toml wl_level
+--corner ff``) measured RD 0.199 ns ahead of WLEN at 1.32 V, against the
+0.2 ns that the clamp needs to be on before the word line rises. The WLEN
+delay had four inverters. Two more were added, and the same run gave
+0.240 ns.
+
+4. Time step too small at the slow corner
+=========================================
+
+The pattern bench at ss (``signoff sim signoff/sram16x16.toml pattern
+--corner ss``) stopped at 472 ns, aged, with "timestep too small" on the
+input buffer of CLK. The deck used the trapezoidal method. Gear integration
+was set for the pattern bench.

@@ -1,0 +1,135 @@
+* ------------------------------------------------------------------
+* replica_timing.sp   replica word line, detector and access phases
+* ------------------------------------------------------------------
+
+.subckt replica_timing CLK RST_N ACC WEQ RD RBL RWL WLEN WR PRE_N SAE DONE VDD VSS
+
+* WLEN delay, six stages against the predecoder's three
+* Four stages left RD only 0.199 ns ahead of WLEN at ff and 1.32 V.
+XNA1 acc_1 ACC   VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPA1 acc_1 ACC   VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNA2 acc_2 acc_1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPA2 acc_2 acc_1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNA3 acc_3 acc_2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPA3 acc_3 acc_2 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNA4 acc_4 acc_3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPA4 acc_4 acc_3 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNA5 acc_5 acc_4 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPA5 acc_5 acc_4 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNA6 acc_6 acc_5 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPA6 acc_6 acc_5 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+
+* WLEN = delayed ACC and RST_N
+* RST_N enters after the delay, so that a reset in a write drops the word
+* line at once and the address flops can be cleared behind it.
+XNW1 wlen_n acc_6 mw1 VSS sg13_lv_nmos w=0.60u l=0.13u
+XNW2 mw1    RST_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XPW1 wlen_n acc_6 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPW2 wlen_n RST_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNW3 WLEN   wlen_n VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+XPW3 WLEN   wlen_n VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+
+* replica word-line driver, a copy of wl_driver selected by RD
+XNR1 rsel_n RD   nr1 VSS sg13_lv_nmos w=0.60u l=0.13u
+XNR2 nr1    VDD  nr2 VSS sg13_lv_nmos w=0.60u l=0.13u
+XNR3 nr2    WLEN VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XPR1 rsel_n RD   VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+XPR2 rsel_n VDD  VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+XPR3 rsel_n WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+XPRD RWL rsel_n VDD VDD sg13_lv_pmos w=1.60u l=0.13u ng=2
+XNRD RWL rsel_n VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+XNRC RWL RD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* RBL precharge, on whenever RWL is low
+* Its gate follows the driver's input, not RWL itself: on RWL it stayed on
+* through the first half of the rise and fought the replica cells.
+XNRS rwl_on rsel_n VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPRS rwl_on rsel_n VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPRB RBL rwl_on VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+
+* detector
+XNDT det RBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPDT det RBL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+
+* read done: det and RD and ACC
+XNS1 rdone_n det mrs1 VSS sg13_lv_nmos w=0.60u l=0.13u
+XNS2 mrs1    RD  mrs2 VSS sg13_lv_nmos w=0.60u l=0.13u
+XNS3 mrs2    ACC VSS  VSS sg13_lv_nmos w=0.60u l=0.13u
+XPS1 rdone_n det VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+XPS2 rdone_n RD  VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+XPS3 rdone_n ACC VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+
+* write done: CLK low and WEQ and ACC
+XNCK clk_n CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPCK clk_n CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNT1 wdone_n clk_n mwd1 VSS sg13_lv_nmos w=0.60u l=0.13u
+XNT2 mwd1    WEQ   mwd2 VSS sg13_lv_nmos w=0.60u l=0.13u
+XNT3 mwd2    ACC   VSS  VSS sg13_lv_nmos w=0.60u l=0.13u
+XPT1 wdone_n clk_n VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+XPT2 wdone_n WEQ   VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+XPT3 wdone_n ACC   VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+
+* DONE, a pulse that ends when ACC is cleared
+XND1 DONE rdone_n mdn VSS sg13_lv_nmos w=0.50u l=0.13u
+XND2 mdn  wdone_n VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XPD1 DONE rdone_n VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+XPD2 DONE wdone_n VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+
+* SAE latch, set by the read done and cleared while CLK is low
+XNE1 sae_i rdone_n me1 VSS sg13_lv_nmos w=0.50u l=0.13u
+XNE2 me1   sae_b   VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XPE1 sae_i rdone_n VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+XPE2 sae_i sae_b   VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+XNE3 sae_b CLK     me2 VSS sg13_lv_nmos w=0.50u l=0.13u
+XNE4 me2   sae_i   VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XPE3 sae_b CLK     VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+XPE4 sae_b sae_i   VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+
+* SAE buffer into 16 tails, about 50 fF: 60 ps at tt (delay table, inv_x2 at half the load)
+XNE5 sae_n sae_i VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XPE5 sae_n sae_i VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XNE6 SAE   sae_n VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+XPE6 SAE   sae_n VDD VDD sg13_lv_pmos w=4.00u l=0.13u
+
+* WR = WEQ and (ACC or WLEN), so the drivers hold until the word line closes
+XNQ1 weq_n WEQ VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPQ1 weq_n WEQ VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNO1 idle ACC  VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XNO2 idle WLEN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPO1 idle ACC  mo1 VDD sg13_lv_pmos w=1.00u l=0.13u
+XPO2 mo1  WLEN VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XNO3 wr_i idle  VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XNO4 wr_i weq_n VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPO3 wr_i idle  mo2 VDD sg13_lv_pmos w=1.00u l=0.13u
+XPO4 mo2  weq_n VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XNO5 wr_n wr_i VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XPO5 wr_n wr_i VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XNO6 WR   wr_n VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+XPO6 WR   wr_n VDD VDD sg13_lv_pmos w=4.00u l=0.13u
+
+* word-line tail, WLEN held four stages more on its fall
+XNL1 wl_1 WLEN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPL1 wl_1 WLEN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNL2 wl_2 wl_1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPL2 wl_2 wl_1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNL3 wl_3 wl_2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPL3 wl_3 wl_2 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNL4 wl_4 wl_3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPL4 wl_4 wl_3 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+
+* PRE_N = ACC or WLEN or the tail: precharge stays off until the word
+* line is below 10% of VDD
+XNP1 pre_i ACC  VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XNP2 pre_i WLEN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XNP3 pre_i wl_4 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPP1 pre_i ACC  mp1 VDD sg13_lv_pmos w=1.20u l=0.13u
+XPP2 mp1   WLEN mp2 VDD sg13_lv_pmos w=1.20u l=0.13u
+XPP3 mp2   wl_4 VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+XNP4 pre_1 pre_i VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPP4 pre_1 pre_i VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNP5 pre_2 pre_1 VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+XPP5 pre_2 pre_1 VDD VDD sg13_lv_pmos w=1.60u l=0.13u
+XNP6 PRE_N pre_2 VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+XPP6 PRE_N pre_2 VDD VDD sg13_lv_pmos w=4.00u l=0.13u
+
+.ends replica_timing
