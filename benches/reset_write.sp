@@ -20,6 +20,9 @@
 
 .param vdd=1.2
 
+* Gear integration: the trapezoidal rule stopped on the CLK buffer at 5 ns.
+.option method=gear
+
 * supplies: the stimulus buffers and loads have their own
 VDD vdd 0 {vdd}
 VIO vio 0 {vdd}

@@ -16,8 +16,9 @@ ROWS = 16
 # and 16 NAND3 inputs on WLEN, each with the top level's 15 fF of wire
 OTHER_COLUMNS = {"sae": 15 + 15 * 2.2, "pre_n": 15 + 15 * 2.6, "wr": 15 + 15 * 3.2, "wlen": 15 + 16 * 1.4}
 
-# offset search: bisection over +-80 mV in 12 steps (0.04 mV)
-SEARCH_MV, STEPS = 80, 12
+# offset search: bisection over +-250 mV in 14 steps (0.03 mV); +-80 mV
+# left 8 of 150 samples at its edge
+SEARCH_MV, STEPS = 250, 14
 
 
 def fail(message):

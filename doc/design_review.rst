@@ -130,6 +130,9 @@ the fix, and the bench, row or test that covers it now.
      - medium
      - The benches print each lobe, each write direction and the margin of
        each read polarity, and each is held to 4 sigma in a row of its own.
+       The snm bench at tt showed the effect: 9.1 mV of sigma on the smaller
+       lobe against 14.2 and 13.3 mV on the two lobes (``signoff sim`` of
+       snm at tt, 30 samples).
      - rows read_snm_q1_wcd, read_snm_q0_wcd, write0_margin_wcd,
        write1_margin_wcd, sense_read1_wcd and sense_read0_wcd
    * - 14
@@ -138,4 +141,6 @@ the fix, and the bench, row or test that covers it now.
      - high
      - WLEN is gated by RST_N after its delay, and the address flops clear
        only once WLEN is low.
-     - reset_write bench, row reset_in_write
+     - reset_write bench, row reset_in_write; planted fault
+       reset_address_clear, which removes both parts of the fix and reads
+       8 wrong bits in row 0 (``signoff sim`` of reset_write at tt)

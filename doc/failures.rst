@@ -44,4 +44,27 @@ delay had four inverters. Two more were added, and the same run gave
 The pattern bench at ss (``signoff sim signoff/sram16x16.toml pattern
 --corner ss``) stopped at 472 ns, aged, with "timestep too small" on the
 input buffer of CLK. The deck used the trapezoidal method. Gear integration
-was set for the pattern bench.
+was set for the pattern bench. The same deck, rerun by hand with gear, read
+no error at 725 s of CPU time, and the sign-off run then passed the pattern
+at every corner.
+
+5. Underdrive below 60 mV at sf and 1.08 V
+==========================================
+
+The first sign-off run (``signoff run signoff/sram16x16.toml``) measured a
+read word line 58.9 mV below VDD at sf, 1.08 V and 0 C, against 60 mV.
+The driver PMOS of 1.6 um had been chosen from DC operating points of the
+driver alone, which gave 70 mV there, and the transient peak lies above
+that level. The same bench had read 65.1 mV before the two stages of
+failure 3 were added, so the longer WLEN delay cost about 6 mV at this
+point; the cause of that shift was not traced. The driver PMOS and its copy
+in the replica driver were cut to 1.5 um. The word-line bench then gave
+65.3 mV at sf and 1.08 V and 142.7 mV at fs and 1.32 V, the two ends of the
+window (``signoff sim`` of wl_level at sf and fs).
+
+6. Time step too small in the reset-in-write run
+================================================
+
+The same sign-off run stopped the reset_write deck at 5.3 ns with "timestep
+too small" on the CLK input buffer, as in failure 4. The deck now sets gear
+integration.

@@ -36,7 +36,7 @@ XNR3 nr2    WLEN VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XPR1 rsel_n RD   VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPR2 rsel_n VDD  VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPR3 rsel_n WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u
-XPRD RWL rsel_n VDD VDD sg13_lv_pmos w=1.60u l=0.13u ng=2
+XPRD RWL rsel_n VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=2
 XNRD RWL rsel_n VSS VSS sg13_lv_nmos w=0.80u l=0.13u
 XNRC RWL RD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 

@@ -14,9 +14,9 @@ XP3 sel_n WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 
 * driver
 * The PMOS width sets the read level against the clamp, whose 0.15 um draws
-* about 60 uA (ion table, tt 400 uA/um). 1.6 um centres the underdrive near
-* 100 mV over the corners and both supply ends.
-XPD WL sel_n VDD VDD sg13_lv_pmos w=1.60u l=0.13u ng=2
+* about 60 uA (ion table, tt 400 uA/um). 1.5 um centres the underdrive
+* between 65 mV (sf, 1.08 V) and 143 mV (fs, 1.32 V); 1.6 um fell to 59 mV.
+XPD WL sel_n VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=2
 XND WL sel_n VSS VSS sg13_lv_nmos w=0.80u l=0.13u
 * NAND3 into the driver: about 25 fF, near 110 ps at tt (delay table, nand3 20 fF)
 
