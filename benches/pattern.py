@@ -118,44 +118,6 @@ def simulate(folder, text):
     return cpu
 
 
-# ==================================================================
-# Measures
-# ==================================================================
-
-def sense_split(wave, cycles, vdd):
-    """Least bitline split in the read direction at each SAE rising edge."""
-    times = pattern.edges(cycles)
-    smallest = None
-    for index, cycle in enumerate(cycles):
-        if cycle.kind != "read":
-            continue
-        window = (wave["time"] >= times[index]) & (wave["time"] <= times[index] + pattern.PERIOD / 2)
-        sae = wave["v(xdut.sae)"]
-        crossing = [i for i in range(len(sae) - 1) if window[i] and sae[i] <= vdd / 2 < sae[i + 1]]
-        if not crossing:
-            fail(f"no sense enable in the read of cycle {index}")
-        i = crossing[0]
-        at = wave["time"][i] + (vdd / 2 - sae[i]) / (sae[i + 1] - sae[i]) * (wave["time"][i + 1] - wave["time"][i])
-        for bit in range(BITS):
-            split = pattern.np.interp(at, wave["time"], wave[f"v(xdut.bl{bit})"] - wave[f"v(xdut.blb{bit})"])
-            split *= 1 if (cycle.word >> bit) & 1 else -1
-            smallest = split if smallest is None else min(smallest, split)
-    return smallest
-
-
-def read_level(wave, cycles):
-    """Highest word line over every read cycle."""
-    times = pattern.edges(cycles)
-    highest = None
-    for index, cycle in enumerate(cycles):
-        if cycle.kind != "read":
-            continue
-        window = (wave["time"] >= times[index]) & (wave["time"] < times[index] + pattern.PERIOD)
-        level = max(wave[f"v(xdut.wl{row})"][window].max() for row in range(ROWS))
-        highest = level if highest is None else max(highest, level)
-    return highest
-
-
 def main():
     told = environment()
     folder = Path(told["dir"])
@@ -171,8 +133,10 @@ def main():
     result = pattern.score(wave, cycles, vdd=vdd)
     start, stop = pattern.standby_window(cycles)
     standby = -pattern.mean_current(wave, "i(vdd)", start, stop)
+    if standby <= 0:
+        fail(f"the supply delivered {standby:g} A in standby; check the current's sign")
     times = pattern.edges(cycles)
-    energies = [pattern.cycle_energy(wave, "i(vdd)", times[i], times[i] + pattern.PERIOD, vdd, max(standby, 0.0))
+    energies = [pattern.cycle_energy(wave, "i(vdd)", times[i], times[i] + pattern.PERIOD, vdd, standby)
                 for i, cycle in enumerate(cycles) if cycle.kind == "read"]
 
     print(f"errors = {result['errors']}")
@@ -183,8 +147,8 @@ def main():
             print(f"wrong read in cycle {read['cycle']}, row {read['address']}: {read['word']:04X} for {read['expected']:04X}")
     print(f"standby_ua = {standby * 1e6:.4f}")
     print(f"read_energy_pj = {sum(energies) / len(energies) * 1e12:.4f}")
-    print(f"split_mv = {sense_split(wave, cycles, vdd) * 1e3:.2f}")
-    print(f"underdrive_mv = {(vdd - read_level(wave, cycles)) * 1e3:.2f}")
+    print(f"split_mv = {pattern.sense_split(wave, cycles, vdd=vdd) * 1e3:.2f}")
+    print(f"underdrive_mv = {(vdd - pattern.read_level(wave, cycles)) * 1e3:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

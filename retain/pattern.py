@@ -321,6 +321,65 @@ def score(wave: dict, cycles: list[Cycle], period: float = PERIOD, start: float 
     return result
 
 
+def _first_rise(time: np.ndarray, signal: np.ndarray, level: float, t0: float, t1: float) -> float | None:
+    inside = np.flatnonzero((time[:-1] >= t0) & (time[:-1] <= t1)
+                            & (signal[:-1] <= level) & (signal[1:] > level))
+    if inside.size == 0:
+        return None
+    index = inside[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def sense_split(wave: dict, cycles: list[Cycle], period: float = PERIOD, start: float = START,
+                vdd: float = VDD, enable: str = "v(xdut.sae)", true: str = "v(xdut.bl{bit})",
+                complement: str = "v(xdut.blb{bit})") -> float:
+    """Least bitline split in the direction of the expected bit, at each sense enable.
+
+    The split of a bit that reads 1 is BL - BLB, of one that reads 0 BLB - BL, so
+    a split of the wrong sign comes out negative.
+    """
+    time = _time(wave)
+    sae = np.asarray(wave[enable], dtype=float)
+    times = edges(cycles, period, start)
+    smallest = None
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "read":
+            continue
+        at = _first_rise(time, sae, vdd / 2, times[index], times[index] + period / 2)
+        if at is None:
+            raise ValueError(f"no sense enable in the read of cycle {index} "
+                             f"({times[index] * 1e9:.4g} ns)")
+        for bit in range(BITS):
+            split = (np.interp(at, time, np.asarray(wave[true.format(bit=bit)], dtype=float))
+                     - np.interp(at, time, np.asarray(wave[complement.format(bit=bit)], dtype=float)))
+            split = split if (cycle.word >> bit) & 1 else -split
+            smallest = split if smallest is None else min(smallest, split)
+    if smallest is None:
+        raise ValueError("the sequence holds no read")
+    return float(smallest)
+
+
+def read_level(wave: dict, cycles: list[Cycle], period: float = PERIOD, start: float = START,
+               word_line: str = "v(xdut.wl{row})") -> float:
+    """Highest level of any word line over the read cycles, so an overshoot counts."""
+    time = _time(wave)
+    times = edges(cycles, period, start)
+    highest = None
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "read":
+            continue
+        window = (time >= times[index]) & (time < times[index] + period)
+        if not window.any():
+            raise ValueError(f"the waveform holds no point of the read of cycle {index}")
+        level = max(float(np.asarray(wave[word_line.format(row=row)], dtype=float)[window].max())
+                    for row in range(ROWS))
+        highest = level if highest is None else max(highest, level)
+    if highest is None:
+        raise ValueError("the sequence holds no read")
+    return highest
+
+
 # ==================================================================
 # Supply current
 # ==================================================================

@@ -370,3 +370,99 @@ def test_bad_wrdata_fails(tmp_path, content, error, message):
         path.write_text(content)
     with pytest.raises(error, match=message):
         read_wrdata(path)
+
+
+# ==================================================================
+# Bitline split and read word-line level
+# ==================================================================
+
+def short_reads():
+    return [Cycle("reset", None, 0), Cycle("read", 0, 0xAAAA), Cycle("read", 1, 0x5555)]
+
+
+def split_wave(cycles, split_at_sae, enable_delay=2e-9, vdd=1.2, step=10e-12):
+    """BL and BLB fall apart at 1 V/ns from each edge; SAE rises after a delay."""
+    stop = pattern.stop_time(cycles)
+    time = np.arange(0, stop + step, step)
+    wave = {"time": time, "v(xdut.sae)": np.zeros_like(time)}
+    for bit in range(16):
+        wave[f"v(xdut.bl{bit})"] = np.full_like(time, vdd)
+        wave[f"v(xdut.blb{bit})"] = np.full_like(time, vdd)
+    for index, edge in enumerate(edges(cycles)):
+        cycle = cycles[index]
+        if cycle.kind != "read":
+            continue
+        inside = (time >= edge) & (time < edge + 10e-9)
+        sae_rise = edge + enable_delay
+        wave["v(xdut.sae)"][inside & (time >= sae_rise)] = vdd
+        for bit in range(16):
+            falling = "v(xdut.blb{})" if (cycle.word >> bit) & 1 else "v(xdut.bl{})"
+            drop = np.clip((time - edge) * split_at_sae / enable_delay, 0, vdd)
+            wave[falling.format(bit)][inside] = vdd - drop[inside]
+    return wave
+
+
+def test_split_has_a_known_answer():
+    cycles = short_reads()
+    assert pattern.sense_split(split_wave(cycles, 0.15), cycles) == pytest.approx(0.15, abs=0.01)
+    assert pattern.sense_split(split_wave(cycles, 0.30), cycles) == pytest.approx(0.30, abs=0.01)
+
+
+def test_split_of_the_wrong_sign_is_negative():
+    cycles = short_reads()
+    flipped = [cycles[0]] + [Cycle("read", cycle.address, cycle.word ^ 0xFFFF) for cycle in cycles[1:]]
+    wave = split_wave(flipped, 0.15)
+    assert pattern.sense_split(wave, cycles) == pytest.approx(-0.15, abs=0.01)
+
+
+def test_split_takes_the_least_read_in_both_orders():
+    cycles = short_reads()
+    small, large = split_wave(cycles, 0.10), split_wave(cycles, 0.40)
+    for first, second in ((small, large), (large, small)):
+        mixed = dict(first)
+        late = first["time"] >= edges(cycles)[2]
+        for name in first:
+            if name != "time":
+                mixed[name] = np.where(late, second[name], first[name])
+        assert pattern.sense_split(mixed, cycles) == pytest.approx(0.10, abs=0.01)
+
+
+def test_split_without_sense_enable_fails():
+    cycles = short_reads()
+    wave = split_wave(cycles, 0.15)
+    wave["v(xdut.sae)"] = np.zeros_like(wave["time"])
+    with pytest.raises(ValueError, match="no sense enable"):
+        pattern.sense_split(wave, cycles)
+
+
+def level_wave(cycles, peaks, step=50e-12):
+    """Word line r of each read rises to the given peak; writes go to 1.2 V."""
+    stop = pattern.stop_time(cycles)
+    time = np.arange(0, stop + step, step)
+    wave = {"time": time}
+    for row in range(16):
+        wave[f"v(xdut.wl{row})"] = np.zeros_like(time)
+    reads = iter(peaks)
+    for index, edge in enumerate(edges(cycles)):
+        cycle = cycles[index]
+        if cycle.kind not in ("read", "write"):
+            continue
+        level = next(reads) if cycle.kind == "read" else 1.2
+        high = (time >= edge + 1e-9) & (time < edge + 5e-9)
+        wave[f"v(xdut.wl{cycle.address})"][high] = level
+    return wave
+
+
+def test_read_level_is_the_highest_read_and_ignores_writes():
+    cycles = [Cycle("reset", None, 0), Cycle("write", 3, 0x1234), Cycle("read", 3, 0x1234), Cycle("read", 4, 0)]
+    for peaks in ((1.10, 1.13), (1.13, 1.10)):
+        assert pattern.read_level(level_wave(cycles, peaks), cycles) == pytest.approx(1.13)
+
+
+def test_read_level_of_a_truncated_waveform_fails():
+    cycles = short_reads()
+    wave = level_wave(cycles, (1.1, 1.1))
+    cut = wave["time"] < edges(cycles)[2]
+    wave = {name: values[cut] for name, values in wave.items()}
+    with pytest.raises(ValueError):
+        pattern.read_level(wave, cycles)
