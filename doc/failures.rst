@@ -68,3 +68,17 @@ window (``signoff sim`` of wl_level at sf and fs).
 The same sign-off run stopped the reset_write deck at 5.3 ns with "timestep
 too small" on the CLK input buffer, as in failure 4. The deck now sets gear
 integration.
+
+7. Sense-amplifier offset above its target
+==========================================
+
+With mismatch, the sense bench found an offset sigma of 34 to 42 mV over
+the corners (``signoff sim`` of sense at tt and ss, and the first sign-off
+run), against the 15 mV that the plan aimed at. The input pair alone
+should give about 9 mV, so most of it comes from the latch and reset
+devices, which are near minimum size; this was not separated further. The
+split at sense enable is 0.9 to 1.1 V, so every sense row holds with a
+sigma/mean near 0.06. The amplifier has not been resized yet. The same
+runs also showed that a search of +-80 mV is too narrow for this spread:
+8 of 150 samples of the first sign-off run hit its edge, so the search now
+spans +-250 mV.

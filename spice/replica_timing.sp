@@ -4,7 +4,8 @@
 
 .subckt replica_timing CLK RST_N ACC WEQ RD RBL RWL WLEN WR PRE_N SAE DONE VDD VSS
 
-* WLEN delay, six stages against the predecoder's three
+* WLEN delay, six stages against the predecoder's three, 25 to 35 ps a stage
+* at tt (delay table, inv 2 to 5 fF)
 * Four stages left RD only 0.199 ns ahead of WLEN at ff and 1.32 V.
 XNA1 acc_1 ACC   VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPA1 acc_1 ACC   VDD VDD sg13_lv_pmos w=0.60u l=0.13u
@@ -47,7 +48,7 @@ XNRS rwl_on rsel_n VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPRS rwl_on rsel_n VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPRB RBL rwl_on VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 
-* detector
+* detector, a balanced inverter tripping near VDD/2 (vth table: both near 0.45 V at L = 0.13 um)
 XNDT det RBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPDT det RBL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 
@@ -117,6 +118,9 @@ XPL3 wl_3 wl_2 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XNL4 wl_4 wl_3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPL4 wl_4 wl_3 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 
+* PRE_N buffer into 48 um of precharge gates, about 60 fF: 2/4 um final stage,
+* near 60 ps at tt (delay table: inv_x2 gives 97 ps into 50 fF, and this stage
+* is twice as wide)
 * PRE_N = ACC or WLEN or the tail: precharge stays off until the word
 * line is below 10% of VDD
 XNP1 pre_i ACC  VSS VSS sg13_lv_nmos w=0.30u l=0.13u

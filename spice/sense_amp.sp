@@ -14,7 +14,7 @@ XNT tail SAE VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 XNI1 x1 BL  tail VSS sg13_lv_nmos w=1.50u l=0.26u
 XNI2 x2 BLB tail VSS sg13_lv_nmos w=1.50u l=0.26u
 
-* cross-coupled pair
+* cross-coupled pair, 0.6 um: regeneration near 30 ps at tt (delay table, inv 2 fF)
 XNL1 outn outp x1  VSS sg13_lv_nmos w=0.60u l=0.13u
 XNL2 outp outn x2  VSS sg13_lv_nmos w=0.60u l=0.13u
 XPL1 outn outp VDD VDD sg13_lv_pmos w=0.60u l=0.13u
