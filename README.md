@@ -36,35 +36,32 @@ cell.
 
 ## 2. Results
 
-The figures come from the first whole sign-off run of this design,
+The figures come from the whole sign-off run of CI on a clean clone,
 `signoff run signoff/sram16x16.toml`, on the schematic netlists with
-estimated wire loads (no block is drawn yet). The word-line figures come
-from `signoff sim signoff/sram16x16.toml wl_level` at each corner after the
-driver PMOS was cut to 1.5 um (sram16x16 design failures, section 5). All
-figures are schematic figures; none comes from an extracted layout or the
-model.
+estimated wire loads. No block is drawn yet, so every figure is a schematic
+figure; none comes from an extracted layout or the model.
 
 | row | limit | figure | where |
 |-----|-------|--------|-------|
 | pattern, 50 MHz | 0 bits wrong | 0 | all 5 corners, fresh and aged |
 | pattern, 0.98 V (stretch) | 0 bits wrong | 0 | tt, aged |
-| read access | at most 5 ns | 2.97 ns (0 C), 2.92 ns (85 C) | ss, 1.08 V, fresh and aged |
+| read access | at most 5 ns | 2.99 ns (0 C), 2.94 ns (85 C) | ss, 1.08 V, fresh and aged |
 | standby current | at most 2 uA | 1.81 uA | ff, 1.32 V, 85 C |
 | read energy | at most 4 pJ | 2.77 pJ | tt, 1.2 V, 27 C |
-| read SNM, sigma/mean | at most 0.25 | 0.043 (mean 219 mV, sigma 9.5 mV) | fs, aged, 30 samples |
+| read SNM, sigma/mean | at most 0.25 | 0.043 (mean 222 mV, sigma 9.6 mV) | fs, aged, 30 samples |
 | write margin less 100 mV, sigma/mean | at most 0.25 | 0.228 (margin mean 184 mV, sigma 19 mV) | sf, fresh, 30 samples |
 | write margin, mean less 3 sigma | at least 100 mV | 127 mV | sf, fresh, 30 samples |
 | word-line underdrive | 60 to 150 mV | 65.3 to 142.7 mV | sf at 1.08 V to fs at 1.32 V |
-| word-line droop in writes | at most 10 mV | 3.3 mV | ss, 1.08 V |
-| sense margin, sigma/mean | at most 0.25 | 0.058 (margin mean 916 mV) | ss, 30 samples, from `signoff sim` of sense at ss |
+| word-line droop in writes | at most 10 mV | 4.1 mV | ss, 1.08 V |
+| sense margin, sigma/mean | at most 0.25 | 0.066 (margin mean 883 mV) | sf, 30 samples |
 
-In the whole run, 8 of the 150 sense samples found their offset at the
-edge of a search of +-80 mV and gave no value, so the sense rows were not
-judged there. The search now spans +-250 mV. The sense-amplifier offset
-has a sigma of 34 to 40 mV over the corners,
+The sense-amplifier offset has a sigma of 34 to 46 mV over the corners,
 against the 15 mV that the plan aimed at. The bitline split at sense enable
-is 0.9 to 1.1 V, so the margin rows hold with room; the split is large
+is 0.9 to 1.1 V, so the margin rows hold with room. The split is large
 because a 16-row bitline is fast against the detector and SAE delay.
+
+One pattern run takes 12 to 13.5 CPU minutes (713 to 805 s in the same
+run), so the pattern bench has a time-out of 27 minutes.
 
 ## 3. Use
 
