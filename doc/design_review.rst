@@ -71,7 +71,8 @@ the fix, and the bench, row or test that covers it now.
      - Run counts are planned from measured cost, the sense bench holds one
        column, Q loads are inverters, transient steps are explicit, and CI
        prints its elapsed time.
-     - CI log; CPU time of one pattern run at tt and ss in the datasheet
+     - CI log, which prints its elapsed time; CPU time of the pattern runs
+       in section 2 (Results) of the README
    * - 6
      - An NMOS-only clamp may not hold 60 to 150 mV between sf at 1.08 V and
        0 C and fs at 1.32 V and 85 C.
