@@ -321,16 +321,6 @@ def score(wave: dict, cycles: list[Cycle], period: float = PERIOD, start: float 
     return result
 
 
-def _first_rise(time: np.ndarray, signal: np.ndarray, level: float, t0: float, t1: float) -> float | None:
-    inside = np.flatnonzero((time[:-1] >= t0) & (time[:-1] <= t1)
-                            & (signal[:-1] <= level) & (signal[1:] > level))
-    if inside.size == 0:
-        return None
-    index = inside[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return float(time[index] + fraction * (time[index + 1] - time[index]))
-
-
 def sense_split(wave: dict, cycles: list[Cycle], period: float = PERIOD, start: float = START,
                 vdd: float = VDD, enable: str = "v(xdut.sae)", true: str = "v(xdut.bl{bit})",
                 complement: str = "v(xdut.blb{bit})") -> float:
@@ -346,10 +336,11 @@ def sense_split(wave: dict, cycles: list[Cycle], period: float = PERIOD, start: 
     for index, cycle in enumerate(cycles):
         if cycle.kind != "read":
             continue
-        at = _first_rise(time, sae, vdd / 2, times[index], times[index] + period / 2)
-        if at is None:
+        try:
+            at = _rising(time, sae, vdd / 2, times[index], times[index] + period / 2)
+        except ValueError:
             raise ValueError(f"no sense enable in the read of cycle {index} "
-                             f"({times[index] * 1e9:.4g} ns)")
+                             f"({times[index] * 1e9:.4g} ns)") from None
         for bit in range(BITS):
             split = (np.interp(at, time, np.asarray(wave[true.format(bit=bit)], dtype=float))
                      - np.interp(at, time, np.asarray(wave[complement.format(bit=bit)], dtype=float)))
