@@ -4,20 +4,15 @@
 # ------------------------------------------------------------------
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from retain import ageing, pattern  # noqa: E402
+import macro  # noqa: E402
+from macro import BITS, ROWS  # noqa: E402
+from retain import pattern  # noqa: E402
 
-HIERARCHY = ["spice/array16x16.sp", "spice/row_decoder.sp", "spice/sram16x16.sp"]
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-BENCH_CELLS = ["sg13g2_buf_2", "sg13g2_inv_1"]
-BITS = ROWS = 16
 SHIFT = 0.025
 
 # Time steps: 20 ps output step and a 200 ps ceiling keep the 100 ps input
@@ -30,46 +25,6 @@ STEP, MAXIMUM_STEP = "20p", "200p"
 def fail(message):
     print(f"pattern: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def environment():
-    try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd")}
-    except KeyError as missing:
-        fail(f"{missing} is not set; run this bench through signoff")
-
-
-# ==================================================================
-# Netlist
-# ==================================================================
-
-def subcircuits(text):
-    return {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-
-
-def kit_cells(wanted, defined):
-    """The bench's own kit cells, taken from the kit's file unless the netlist has them."""
-    if not KIT_CELLS.is_file():
-        fail(f"no standard-cell netlist at {KIT_CELLS}")
-    text = KIT_CELLS.read_text()
-    found = []
-    for name in wanted:
-        if name.lower() in defined:
-            continue
-        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
-        if not match:
-            fail(f"{name} is not in {KIT_CELLS}")
-        found.append(match[0])
-    return "\n".join(found)
-
-
-def netlist(cells, aged):
-    text = Path(cells).read_text()
-    for path in HIERARCHY:
-        text += "\n" + (ROOT / path).read_text()
-    if aged:
-        text = ageing.age_netlist(text, shift=SHIFT * aged)
-    return text + "\n" + kit_cells(BENCH_CELLS, subcircuits(text)) + "\n"
 
 
 # ==================================================================
@@ -104,30 +59,23 @@ def deck(header, cells_path, cycles, vdd):
     return "\n".join(lines)
 
 
-def simulate(folder, text):
-    (folder / "pattern.sp").write_text(text)
-    before = os.times()
-    with open(folder / "pattern.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "pattern.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    after = os.times()
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
-    log_text = (folder / "pattern.log").read_text(errors="replace")
-    bad = [line for line in log_text.splitlines() if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
-    if done.returncode != 0 or bad or not (folder / "wave.txt").is_file():
-        fail(f"ngspice failed (exit {done.returncode}): {'; '.join(bad[:2]) or 'no waveform'}; see {folder}/pattern.log")
-    return cpu
-
-
 def main():
-    told = environment()
+    try:
+        run()
+    except macro.BenchError as error:
+        fail(str(error))
+
+
+def run():
+    told = macro.environment()
     folder = Path(told["dir"])
     vdd = float(told["vdd"])
     aged = float(os.environ.get("SIGNOFF_AGED", "0") or 0)
     cycles = pattern.sequence()
 
     cells_path = folder / ("netlist_aged.spice" if aged else "netlist.spice")
-    cells_path.write_text(netlist(told["netlist"], aged))
-    cpu = simulate(folder, deck(told["header"], cells_path, cycles, vdd))
+    cells_path.write_text(macro.netlist(told["netlist"], aged, SHIFT))
+    cpu = macro.simulate(folder, "pattern", deck(told["header"], cells_path, cycles, vdd))
 
     wave = pattern.read_wrdata(folder / "wave.txt")
     result = pattern.score(wave, cycles, vdd=vdd)

@@ -101,35 +101,79 @@ XCPRE pre_n 0 cparasitic c=15f
 XCEN  wlen  0 cparasitic c=15f
 XCSAE sae   0 cparasitic c=15f
 XCWR  wr    0 cparasitic c=15f
+XCRD  rd    0 cparasitic c=15f
+
+* constant-current |Vtp| of the precharge device's length, at the corner:
+* the precharge conducts once PRE_N falls below VDD - |Vtp|
+XVT vtg vtg vdd vdd sg13_lv_pmos w=1.30u l=0.13u
+IVT vtg 0 1u
 
 * ==================================================================
 * Measures
 * ==================================================================
 
+.option method=gear
 .tran 20p 90n 0 100p
 
-* reads: highest word line, so an overshoot counts
-.meas tran wl_read1 max v(wl5) from=10n to=30n
-.meas tran wl_read2 max v(wl5) from=50n to=70n
-.meas tran underdrive_mv param='(vdd - max(wl_read1, wl_read2)) * 1000'
+.control
+run
+let top = v(vdd)[0]
+let half = top / 2
+let vtp = top - v(vtg)[0]
+let pre_on = top - vtp
 
-* writes: lowest word line from 2 ns after the edge to the clock's fall
-.meas tran wl_write1 min v(wl5) from=32n to=40n
-.meas tran wl_write2 min v(wl5) from=72n to=80n
-.meas tran write_droop_mv param='(vdd - min(wl_write1, wl_write2)) * 1000'
+* reads: WLEN falls at 1 and 3; the floor is judged on the highest word
+* line before WLEN falls, the ceiling on the level held before it falls
+meas tran wlen_rise1 when v(wlen)=$&half rise=1
+meas tran wlen_fall1 when v(wlen)=$&half fall=1
+meas tran wlen_rise3 when v(wlen)=$&half rise=3
+meas tran wlen_fall3 when v(wlen)=$&half fall=3
+let held1 = wlen_fall1 - 0.4e-9
+let held3 = wlen_fall3 - 0.4e-9
+meas tran wl_peak1 max v(wl5) from=$&wlen_rise1 to=$&wlen_fall1
+meas tran wl_peak2 max v(wl5) from=$&wlen_rise3 to=$&wlen_fall3
+meas tran wl_held1 avg v(wl5) from=$&held1 to=$&wlen_fall1
+meas tran wl_held2 avg v(wl5) from=$&held3 to=$&wlen_fall3
+let peak_ud = (top - max(wl_peak1, wl_peak2)) * 1000
+let held_ud = (top - min(wl_held1, wl_held2)) * 1000
+echo "underdrive_mv = $&peak_ud"
+echo "underdrive_mv = $&held_ud"
+
+* writes: lowest word line from 1 ns after WLEN rises until it falls
+meas tran wlen_rise2 when v(wlen)=$&half rise=2
+meas tran wlen_fall2 when v(wlen)=$&half fall=2
+meas tran wlen_rise4 when v(wlen)=$&half rise=4
+meas tran wlen_fall4 when v(wlen)=$&half fall=4
+let high2 = wlen_rise2 + 1e-9
+let high4 = wlen_rise4 + 1e-9
+meas tran wl_write1 min v(wl5) from=$&high2 to=$&wlen_fall2
+meas tran wl_write2 min v(wl5) from=$&high4 to=$&wlen_fall4
+let droop = (top - min(wl_write1, wl_write2)) * 1000
+echo "write_droop_mv = $&droop"
 
 * RD ahead of WLEN in both reads
-.meas tran rd_rise1   when v(rd)='vdd/2' rise=1
-.meas tran rd_rise2   when v(rd)='vdd/2' rise=2
-.meas tran wlen_rise1 when v(wlen)='vdd/2' rise=1
-.meas tran wlen_rise3 when v(wlen)='vdd/2' rise=3
-.meas tran rd_lead_ns param='min(wlen_rise1 - rd_rise1, wlen_rise3 - rd_rise2) * 1e9'
+meas tran rd_rise1 when v(rd)=$&half rise=1
+meas tran rd_rise2 when v(rd)=$&half rise=2
+let lead = min(wlen_rise1 - rd_rise1, wlen_rise3 - rd_rise2) * 1e9
+echo "rd_lead_ns = $&lead"
 
-* word line left when the precharge turns on
-.meas tran wl_pre1 find v(wl5) when v(pre_n)='vdd/2' fall=1
-.meas tran wl_pre2 find v(wl5) when v(pre_n)='vdd/2' fall=2
-.meas tran wl_pre3 find v(wl5) when v(pre_n)='vdd/2' fall=3
-.meas tran wl_pre4 find v(wl5) when v(pre_n)='vdd/2' fall=4
-.meas tran wl_at_precharge_pct param='max(max(wl_pre1, wl_pre2), max(wl_pre3, wl_pre4)) / vdd * 100'
+* word line left when the precharge turns on, at PRE_N = VDD - |Vtp|
+meas tran wl_pre1 find v(wl5) when v(pre_n)=$&pre_on fall=1
+meas tran wl_pre2 find v(wl5) when v(pre_n)=$&pre_on fall=2
+meas tran wl_pre3 find v(wl5) when v(pre_n)=$&pre_on fall=3
+meas tran wl_pre4 find v(wl5) when v(pre_n)=$&pre_on fall=4
+let wl_pre = max(max(wl_pre1, wl_pre2), max(wl_pre3, wl_pre4)) / top * 100
+echo "wl_at_precharge_pct = $&wl_pre"
+
+* writes: WR rises only after the precharge is off
+meas tran pre_off2 when v(pre_n)=$&pre_on rise=2
+meas tran pre_off4 when v(pre_n)=$&pre_on rise=4
+meas tran wr_rise1 when v(wr)=$&half rise=1
+meas tran wr_rise2 when v(wr)=$&half rise=2
+let wr_wait = min(wr_rise1 - pre_off2, wr_rise2 - pre_off4) * 1e9
+echo "wr_after_precharge_ns = $&wr_wait"
+let vtp_mv = vtp * 1000
+echo "vtp_mv = $&vtp_mv"
+.endc
 
 .end

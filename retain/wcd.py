@@ -31,3 +31,10 @@ def array_yield(wcd: float, cells: int = CELLS) -> float:
     if cells < 1:
         raise ValueError(f"cell count {cells} must be at least 1")
     return (0.5 * (1 + math.erf(wcd / math.sqrt(2)))) ** cells
+
+
+def wcd_of_spread(ratio: float) -> float:
+    """Worst-case distance from sigma/mean of a margin whose bound is taken off."""
+    if not math.isfinite(ratio) or ratio <= 0:
+        raise ValueError(f"sigma/mean {ratio} must be finite and above zero")
+    return 1.0 / ratio

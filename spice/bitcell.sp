@@ -12,8 +12,9 @@ XPGR BLB WL qb VSS sg13_lv_nmos w=0.25u l=0.13u
 XPDL q  qb VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XPDR qb q  VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 
-* pull-up, minimum width so that sf at 1.08 V still writes
-XPUL q  qb VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-XPUR qb q  VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+* pull-up, minimum width, and 0.18 um long to bring the write margin at sf
+* to 5 sigma; read SNM keeps more than 15 sigma at fs
+XPUL q  qb VDD VDD sg13_lv_pmos w=0.15u l=0.18u
+XPUR qb q  VDD VDD sg13_lv_pmos w=0.15u l=0.18u
 
 .ends bitcell

@@ -9,19 +9,19 @@
 * detector trips, near 150 mV at 1.2 V.
 XPG0 RBL RWL q0  VSS sg13_lv_nmos w=0.25u l=0.13u
 XPD0 q0  VDD VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XPU0 q0  VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XPU0 q0  VDD VDD VDD sg13_lv_pmos w=0.15u l=0.18u
 XPH0 VDD RWL VDD VSS sg13_lv_nmos w=0.25u l=0.13u
 XPG1 RBL RWL q1  VSS sg13_lv_nmos w=0.25u l=0.13u
 XPD1 q1  VDD VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XPU1 q1  VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XPU1 q1  VDD VDD VDD sg13_lv_pmos w=0.15u l=0.18u
 XPH1 VDD RWL VDD VSS sg13_lv_nmos w=0.25u l=0.13u
 XPG2 RBL RWL q2  VSS sg13_lv_nmos w=0.25u l=0.13u
 XPD2 q2  VDD VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XPU2 q2  VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XPU2 q2  VDD VDD VDD sg13_lv_pmos w=0.15u l=0.18u
 XPH2 VDD RWL VDD VSS sg13_lv_nmos w=0.25u l=0.13u
 XPG3 RBL RWL q3  VSS sg13_lv_nmos w=0.25u l=0.13u
 XPD3 q3  VDD VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XPU3 q3  VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XPU3 q3  VDD VDD VDD sg13_lv_pmos w=0.15u l=0.18u
 XPH3 VDD RWL VDD VSS sg13_lv_nmos w=0.25u l=0.13u
 
 * dummy cells, word line at VSS, for the junctions of a data bitline

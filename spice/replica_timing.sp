@@ -4,9 +4,10 @@
 
 .subckt replica_timing CLK RST_N ACC WEQ RD RBL RWL WLEN WR PRE_N SAE DONE VDD VSS
 
-* WLEN delay, six stages against the predecoder's three, 25 to 35 ps a stage
-* at tt (delay table, inv 2 to 5 fF)
-* Four stages left RD only 0.199 ns ahead of WLEN at ff and 1.32 V.
+* WLEN delay, eight stages against the predecoder's three, 25 to 35 ps a
+* stage at tt (delay table, inv 2 to 5 fF)
+* RD must lead WLEN by 0.2 ns at ff and 1.32 V. Four stages gave 0.199 ns,
+* and six fell to 0.217 ns once RD drove the clamp switches and its wire.
 XNA1 acc_1 ACC   VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPA1 acc_1 ACC   VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XNA2 acc_2 acc_1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
@@ -19,13 +20,17 @@ XNA5 acc_5 acc_4 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPA5 acc_5 acc_4 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XNA6 acc_6 acc_5 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPA6 acc_6 acc_5 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNA7 acc_7 acc_6 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPA7 acc_7 acc_6 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNA8 acc_8 acc_7 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPA8 acc_8 acc_7 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 
 * WLEN = delayed ACC and RST_N
 * RST_N enters after the delay, so that a reset in a write drops the word
 * line at once and the address flops can be cleared behind it.
-XNW1 wlen_n acc_6 mw1 VSS sg13_lv_nmos w=0.60u l=0.13u
+XNW1 wlen_n acc_8 mw1 VSS sg13_lv_nmos w=0.60u l=0.13u
 XNW2 mw1    RST_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-XPW1 wlen_n acc_6 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPW1 wlen_n acc_8 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPW2 wlen_n RST_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XNW3 WLEN   wlen_n VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XPW3 WLEN   wlen_n VDD VDD sg13_lv_pmos w=2.00u l=0.13u
@@ -39,7 +44,8 @@ XPR2 rsel_n VDD  VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPR3 rsel_n WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPRD RWL rsel_n VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=2
 XNRD RWL rsel_n VSS VSS sg13_lv_nmos w=0.80u l=0.13u
-XNRC RWL RD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNRP rcl VSS RWL VDD sg13_lv_pmos w=1.10u l=0.26u
+XNRC rcl RD  VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 
 * RBL precharge, on whenever RWL is low
 * Its gate follows the driver's input, not RWL itself: on RWL it stayed on
@@ -92,17 +98,25 @@ XPE5 sae_n sae_i VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 XNE6 SAE   sae_n VSS VSS sg13_lv_nmos w=2.00u l=0.13u
 XPE6 SAE   sae_n VDD VDD sg13_lv_pmos w=4.00u l=0.13u
 
-* WR = WEQ and (ACC or WLEN), so the drivers hold until the word line closes
+* WR = WEQ and (ACC or WLEN) and PRE_N, so the drivers hold until the word
+* line closes, and start only once the precharge is off
+* WR and PRE_N used to switch on the same stage after ACC, and every write
+* began with a crowbar through the precharge and the write driver.
 XNQ1 weq_n WEQ VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPQ1 weq_n WEQ VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+* PRE_N sensed high, trip point raised by a weak NMOS (vth table)
+XNQ2 pre_lo PRE_N VSS VSS sg13_lv_nmos w=0.15u l=0.26u
+XPQ2 pre_lo PRE_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XNO1 idle ACC  VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XNO2 idle WLEN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPO1 idle ACC  mo1 VDD sg13_lv_pmos w=1.00u l=0.13u
 XPO2 mo1  WLEN VDD VDD sg13_lv_pmos w=1.00u l=0.13u
-XNO3 wr_i idle  VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XNO4 wr_i weq_n VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XPO3 wr_i idle  mo2 VDD sg13_lv_pmos w=1.00u l=0.13u
-XPO4 mo2  weq_n VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XNO3 wr_i idle   VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XNO4 wr_i weq_n  VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XNO7 wr_i pre_lo VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPO3 wr_i idle   mo2 VDD sg13_lv_pmos w=1.50u l=0.13u
+XPO4 mo2  weq_n  mo3 VDD sg13_lv_pmos w=1.50u l=0.13u
+XPO7 mo3  pre_lo VDD VDD sg13_lv_pmos w=1.50u l=0.13u
 XNO5 wr_n wr_i VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XPO5 wr_n wr_i VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 XNO6 WR   wr_n VSS VSS sg13_lv_nmos w=2.00u l=0.13u

@@ -13,6 +13,7 @@ WIRES = {
     "bitline": 10,    # 16 cells at about 1.8 um on Metal2, and the periphery
     "word_line": 12,  # 16 cells at about 2.8 um on Metal1 and Metal3
     "control": 15,    # PRE_N, SAE, WR and WLEN across 16 columns
+    "read_mode": 15,  # RD along the 16 drivers and the replica
 }
 
 
@@ -55,6 +56,7 @@ def netlist():
     out.append(f"XCWrwl rwl VSS cparasitic c={WIRES['word_line']}f")
     for line in ("pre_n", "sae", "wr", "wlen"):
         out.append(f"XCW{line} {line} VSS cparasitic c={WIRES['control']}f")
+    out.append(f"XCWrd rd VSS cparasitic c={WIRES['read_mode']}f")
     out += ["", ".ends sram16x16", ""]
     return "\n".join(out)
 

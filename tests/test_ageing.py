@@ -269,6 +269,106 @@ def test_missing_pullup_fails():
 
 
 # ==================================================================
+# Extracted array
+# ==================================================================
+
+EXTRACTED = ROOT / "build/extracted/array16x16.spice"
+
+
+def extracted_array():
+    """The flat extraction of the drawn array, built when it is missing."""
+    if not EXTRACTED.is_file():
+        signoff = shutil.which("signoff")
+        assert signoff, "signoff is not on PATH, so the array cannot be extracted"
+        if not (ROOT / "build/layout/array16x16.gds").is_file():
+            run = subprocess.run([sys.executable, "layout/array16x16.py"], cwd=ROOT,
+                                 capture_output=True, text=True, timeout=120)
+            assert run.returncode == 0, run.stderr
+        run = subprocess.run([signoff, "extract", "signoff/array16x16.toml", "array16x16"],
+                             cwd=ROOT, capture_output=True, text=True, timeout=600)
+        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert EXTRACTED.is_file(), f"{EXTRACTED} was not written"
+    return EXTRACTED.read_text()
+
+
+def storage_sides(text):
+    """(row, column) to the side of each aged pull-up, traced through its access device."""
+    blocks = subckts(text)
+    helper = [name for name in blocks if name.endswith("_nbti")]
+    assert len(helper) == 1
+    body = blocks["array16x16"]["body"]
+    access = {}
+    for words in body:
+        nets = [w.lower() for w in words[1:] if "=" not in w]
+        if nets[-1] != "sg13_lv_nmos":
+            continue
+        gate = re.fullmatch(r"wl(\d+)", nets[1])
+        if not gate:
+            continue
+        for bit, node in ((nets[0], nets[2]), (nets[2], nets[0])):
+            line = re.fullmatch(r"(blb|bl)(\d+)", bit)
+            if line:
+                access[node] = (int(gate.group(1)), int(line.group(2)),
+                                "q" if line.group(1) == "bl" else "qb")
+    sides = {}
+    for words in body:
+        nets = [w.lower() for w in words[1:] if "=" not in w]
+        if nets[-1] != helper[0]:
+            continue
+        node = nets[0] if nets[2] == "vdd" else nets[2]
+        row, column, side = access[node]
+        assert (row, column) not in sides
+        sides[(row, column)] = side
+    return sides
+
+
+def test_extracted_array_checkerboard():
+    text = extracted_array()
+    assert "pre_layout=0" in text
+    aged = age_netlist(text)
+    assert "256 stressed pull-ups" in aged
+    sides = storage_sides(aged)
+    assert len(sides) == 256
+    for (row, column), side in sides.items():
+        assert side == ("q" if (row + column) % 2 else "qb"), (row, column)
+
+
+def test_extracted_array_follows_the_data():
+    sides = storage_sides(age_netlist(extracted_array(), data=lambda row, column: row % 2))
+    assert len(sides) == 256
+    assert all(side == ("q" if row % 2 else "qb") for (row, column), side in sides.items())
+
+
+def test_extracted_array_without_one_pullup_fails():
+    text = extracted_array()
+    sides = storage_sides(age_netlist(text))
+    lines = text.splitlines()
+    aged = age_netlist(text).splitlines()
+    index = next(i for i, line in enumerate(aged) if "_nbti" in line and line.startswith("X"))
+    broken = "\n".join(lines[:index] + lines[index + 1:])
+    with pytest.raises(AgeingError, match=r"no sg13_lv_pmos between storage node"):
+        age_netlist(broken)
+    assert len(sides) == 256
+
+
+def test_extracted_array_with_nets_named_by_place():
+    # Inner nets of an extraction that was not matched carry place names, so
+    # the search must not lean on the schematic's storage-node names.
+    text = extracted_array()
+    names = {}
+
+    def by_place(match):
+        return names.setdefault(match.group(0), f"net_{len(names) + 10}_07_22_8")
+
+    renamed = re.sub(r"\bxr\d+c\d+_qb?\b", by_place, text, flags=re.IGNORECASE)
+    assert len(names) == 512 and "xr0c0" not in renamed.lower()
+    sides = storage_sides(age_netlist(renamed))
+    assert len(sides) == 256
+    for (row, column), side in sides.items():
+        assert side == ("q" if (row + column) % 2 else "qb"), (row, column)
+
+
+# ==================================================================
 # Threshold shift in ngspice
 # ==================================================================
 

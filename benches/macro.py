@@ -1,0 +1,82 @@
+# ------------------------------------------------------------------
+# macro.py   netlist and run helpers of the macro benches
+# ------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from retain import ageing  # noqa: E402
+
+HIERARCHY = ["spice/array16x16.sp", "spice/row_decoder.sp", "spice/sram16x16.sp"]
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+BENCH_CELLS = ["sg13g2_buf_2", "sg13g2_inv_1"]
+BITS = ROWS = 16
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(names=("header", "netlist", "dir", "vdd")):
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in names}
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run this bench through signoff") from None
+
+
+def subcircuits(text):
+    return {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+
+def kit_cells(wanted, defined):
+    """The bench's own kit cells, taken from the kit's file unless the netlist has them."""
+    if not KIT_CELLS.is_file():
+        raise BenchError(f"no standard-cell netlist at {KIT_CELLS}")
+    text = KIT_CELLS.read_text()
+    found = []
+    for name in wanted:
+        if name.lower() in defined:
+            continue
+        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
+        if not match:
+            raise BenchError(f"{name} is not in {KIT_CELLS}")
+        found.append(match[0])
+    return "\n".join(found)
+
+
+def netlist(cells, aged=0.0, shift=0.025, hierarchy=HIERARCHY):
+    """signoff's cells, the levels above them that it does not supply, and the bench cells."""
+    text = Path(cells).read_text()
+    defined = subcircuits(text)
+    for path in hierarchy:
+        level = (ROOT / path).read_text()
+        names = subcircuits(level)
+        if names and names <= defined:
+            continue
+        text += "\n" + level
+    if aged:
+        text = ageing.age_netlist(text, shift=shift * aged)
+    return text + "\n" + kit_cells(BENCH_CELLS, subcircuits(text)) + "\n"
+
+
+def simulate(folder, name, text, waveform="wave.txt"):
+    """Runs one deck; returns its CPU seconds, or raises on any sign of a failed run."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    before = os.times()
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    after = os.times()
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    bad = [line for line in log_text.splitlines() if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
+    if done.returncode != 0 or bad or not (folder / waveform).is_file():
+        raise BenchError(f"ngspice failed (exit {done.returncode}): {'; '.join(bad[:2]) or 'no waveform'}; "
+                         f"see {folder}/{name}.log")
+    return cpu
