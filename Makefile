@@ -9,11 +9,12 @@ export TMPDIR ?= /tmp
 
 NETLISTS := build/rtl/sram_ctrl.sp build/spice/bitcell_aged.sp
 
-.PHONY: all build netlists demo check test signoff tables clean
+.PHONY: all build netlists layouts demo check test rules signoff blocks yield \
+        crossings wm300 tables clean
 
 all: build
 
-build: netlists $(NETLISTS)
+build: netlists $(NETLISTS) layouts
 
 # typed-out netlists, committed beside their scripts
 netlists: spice/array16x16.sp spice/sram16x16.sp
@@ -37,16 +38,59 @@ build/spice/bitcell_aged.sp: spice/bitcell.sp retain/ageing.py
 	mkdir -p build/spice
 	$(PYTHON) -m retain.ageing cell $< $@ --side q --name bitcell_aged --param aged
 
+# drawn blocks, built from their scripts
+BLOCKS  := array16x16 replica_column sense_amp
+LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
+
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py $(wildcard layout/*.py)
+	$(PYTHON) $<
+
 demo: build
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt
 
 test: build
 	$(PYTHON) -m pytest -q tests
 
+rules: layouts
+	$(PYTHON) layout/rules.py $(LAYOUTS)
+
+# each drawn block alone, then the macro on their extractions
+blocks: build
+	for block in $(BLOCKS); do $(SIGNOFF) run signoff/$$block.toml || exit 1; done
+
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
-check: test signoff
+yield:
+	$(PYTHON) -m retain.yield_report build/signoff/sram16x16/spec/values.csv
+
+check: test rules blocks signoff yield
+
+# ==================================================================
+# Longer runs outside CI
+# ==================================================================
+# Their results are recorded in doc/, failures too.
+
+CROSS_BENCHES := snm write_margin wl_mismatch wl_level sense
+
+crossings: build
+	mkdir -p build/crossings
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ss --out build/crossings/ss_1v08_0c \
+	    2>&1 | tee build/crossings/ss_1v08_0c.log
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ff --at vdd=1.08 --out build/crossings/ff_1v08_85c \
+	    2>&1 | tee build/crossings/ff_1v08_85c.log
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner fs --at vdd=1.32 --at temp=0 --out build/crossings/fs_1v32_0c \
+	    2>&1 | tee build/crossings/fs_1v32_0c.log
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner sf --at temp=85 --out build/crossings/sf_1v08_85c \
+	    2>&1 | tee build/crossings/sf_1v08_85c.log
+	-$(SIGNOFF) sim crossings/sram16x16.toml $(CROSS_BENCHES) --corner ss_bcs,ff_wcs --out build/crossings/wires \
+	    2>&1 | tee build/crossings/wires.log
+
+wm300: build
+	$(SIGNOFF) sim $(CONFIG) write_margin --corner sf --samples 300 --out build/wm300 2>&1 | tee build/wm300.log
+	$(PYTHON) doc/record_run.py "make wm300" build/wm300.log build/wm300 > doc/write_margin_300.rst
 
 tables:
 	$(PYTHON) sizing/gmid.py

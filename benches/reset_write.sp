@@ -21,7 +21,9 @@
 .param vdd=1.2
 
 * Gear integration: the trapezoidal rule stopped on the CLK buffer at 5 ns.
-.option method=gear
+* ngspice's own sparse solver, as in the other macro benches, because KLU
+* once stopped after a write where it went on.
+.option sparse method=gear reltol=1e-3
 
 * supplies: the stimulus buffers and loads have their own
 VDD vdd 0 {vdd}

@@ -11,6 +11,7 @@
 .include ../spice/replica_timing.sp
 .include ../spice/replica_column.sp
 .include ../spice/bitcell.sp
+.include ../spice/array16x16.sp
 .include ../spice/precharge.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -57,25 +58,12 @@ XDEC aq0 aq1 aq2 aq3 wlen rd wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 w
 +    vdd 0 row_decoder
 
 * ==================================================================
-* Row 5 with its precharge
+* Array, row 5 selected, with its precharge
 * ==================================================================
 
-XC0  bl0  blb0  wl5 vdd 0 bitcell
-XC1  bl1  blb1  wl5 vdd 0 bitcell
-XC2  bl2  blb2  wl5 vdd 0 bitcell
-XC3  bl3  blb3  wl5 vdd 0 bitcell
-XC4  bl4  blb4  wl5 vdd 0 bitcell
-XC5  bl5  blb5  wl5 vdd 0 bitcell
-XC6  bl6  blb6  wl5 vdd 0 bitcell
-XC7  bl7  blb7  wl5 vdd 0 bitcell
-XC8  bl8  blb8  wl5 vdd 0 bitcell
-XC9  bl9  blb9  wl5 vdd 0 bitcell
-XC10 bl10 blb10 wl5 vdd 0 bitcell
-XC11 bl11 blb11 wl5 vdd 0 bitcell
-XC12 bl12 blb12 wl5 vdd 0 bitcell
-XC13 bl13 blb13 wl5 vdd 0 bitcell
-XC14 bl14 blb14 wl5 vdd 0 bitcell
-XC15 bl15 blb15 wl5 vdd 0 bitcell
+XARR bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++    blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 array16x16
 XP0  pre_n bl0  blb0  vdd 0 precharge
 XP1  pre_n bl1  blb1  vdd 0 precharge
 XP2  pre_n bl2  blb2  vdd 0 precharge
@@ -93,10 +81,7 @@ XP13 pre_n bl13 blb13 vdd 0 precharge
 XP14 pre_n bl14 blb14 vdd 0 precharge
 XP15 pre_n bl15 blb15 vdd 0 precharge
 
-* wire loads, as in the top level
-XCWL  wl5   0 cparasitic c=12f
-XCRWL rwl   0 cparasitic c=12f
-XCRBL rbl   0 cparasitic c=10f
+* wire loads of the undrawn control nets, as in the top level
 XCPRE pre_n 0 cparasitic c=15f
 XCEN  wlen  0 cparasitic c=15f
 XCSAE sae   0 cparasitic c=15f
@@ -112,7 +97,8 @@ IVT vtg 0 1u
 * Measures
 * ==================================================================
 
-.option method=gear
+* solver as in the other macro benches
+.option sparse method=gear reltol=1e-3
 .tran 20p 90n 0 100p
 
 .control

@@ -34,8 +34,10 @@ XWLENL wlen 0 cparasitic c=30f
 * Driver and row
 * ==================================================================
 
+* The word line's wire is 22.9 fF in the array's extraction (row 5, the
+* largest of the rows read there), so the bench carries 23 fF.
 XDRV vdd vdd wlen rd wl vdd 0 wl_driver
-XCWL wl 0 cparasitic c=12f
+XCWL wl 0 cparasitic c=23f
 
 * bitlines precharged, cells holding the checkerboard
 XC0  vdd vdd wl vdd 0 bitcell

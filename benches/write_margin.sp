@@ -31,7 +31,11 @@ XCWL  wl  0 cparasitic c=12f
 XCELL bl blb wl vdd 0 bitcell_aged
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 
-.tran 50p 212n 0 200p
+* ngspice's own sparse solver and gear hold where KLU once stopped after
+* a write. The 20 ps step ceiling puts the crossing on a grid below 0.5 mV
+* of word-line level at the fastest ramp (30 mV/ns at 1.32 V, 1.5 VDD).
+.option sparse method=gear reltol=1e-3
+.tran 20p 212n 0 20p
 
 .control
 run

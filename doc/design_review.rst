@@ -9,8 +9,10 @@ The plan of the macro was reviewed before any circuit was drawn. Three
 reviewers, each hunting one kind of failure (normal operation; limits,
 errors and mode changes; the budgets), worked concrete cases through the
 plan by hand. A second reading of the plan and the specification later
-added two cases (13 and 14). Every finding below was taken into the design,
-and none eases a limit of the specification.
+added two cases (13 and 14). A review of the landed schematic macro,
+which read its netlists, benches and control logic and ran decks of its
+own, added findings 15 to 21. Every finding below was taken into the
+design, and none eases a limit of the specification.
 
 2. Findings
 ===========
@@ -145,3 +147,73 @@ the fix, and the bench, row or test that covers it now.
      - reset_write bench, row reset_in_write; planted fault
        reset_address_clear, which removes both parts of the fix and reads
        8 wrong bits in row 0 (``signoff sim`` of reset_write at tt)
+   * - 15
+     - The underdrive window held on nominal devices only. The NMOS clamp
+       of 0.15/0.13 um spread from 65 to 143 mV over the corners with a
+       sigma near 7 mV, so both ends sat about one sigma inside 60 and
+       150 mV, and the ceiling was read on the spike after WLEN fell.
+     - high
+     - wl_mismatch drives one word line with a full row through kit
+       buffers and judges the floor on the highest level before WLEN falls
+       and the ceiling on the level held before it falls, with 30 samples
+       at every corner and both supply ends. The clamp is now a PMOS
+       limiter of 1.10/0.26 um (gate at VSS) switched by a 0.50 um NMOS, so
+       the level is a ratio of two PMOS. After the array's extraction the
+       word line carries 23 fF of wire. The runs gave 80.0 to 129.7 mV over
+       every sample, and sigma/mean at most 0.095 (``signoff sim`` of
+       wl_mismatch at each corner).
+     - rows wl_floor_wcd and wl_ceiling_wcd; wl_level row wl_underdrive
+   * - 16
+     - The sense bench was not the macro's read path. Control came from
+       ideal sources, DONE never cleared ACC, the data word line carried
+       one cell, and the offset was searched with ideal sources at a level
+       the bitlines never take.
+     - high
+     - See section 3.
+     - sense rows on the extracted replica column and sense amplifier
+   * - 17
+     - Standby rested on nominal devices and on one held state. In a
+       reachable state of the control flops every one of 30 mismatch
+       samples read above 2 uA at ff, 1.32 V and 85 C.
+     - high
+     - See section 3.
+     - row standby_mismatch; standby row of the pattern bench
+   * - 18
+     - RD had no wire load and led WLEN by only 0.240 ns at ff. The
+       precharge row sampled the word line at PRE_N = VDD/2, and WR rose
+       on the same stage as PRE_N, so every write began with a crowbar.
+     - medium
+     - RD carries 15 fF of estimated wire. With that load the lead fell to
+       0.217 ns, so WLEN got eight inverter stages, and the lead is now
+       0.261 ns at ff and 1.32 V. The precharge row samples the word line
+       when PRE_N passes VDD - abs(Vtp), and WR waits for PRE_N to rise
+       through that level. At tt, on the extracted array, RD leads by
+       0.299 ns, the word line is at 4.9% of VDD when the precharge turns
+       on, and WR follows PRE_N by 0.218 ns (``signoff sim`` of wl_level at
+       tt).
+     - rows rd_lead, precharge_after_word_line and write_after_precharge
+   * - 19
+     - One aged write-margin sample of 300 and one random-data macro run
+       stopped with "timestep too small" under KLU, and the write margin
+       fell on a 3.24 mV grid.
+     - medium
+     - write_margin uses ngspice's own sparse solver with gear and a 20 ps
+       step ceiling, which puts the crossing on a grid finer than 0.4 mV.
+       The macro benches set their solver and method in one place.
+     - 300-sample run of ``make wm300``, recorded in the write-margin
+       record; the sign-off run on the extracted netlists
+   * - 20
+     - The write margin was the cell's thin margin, 4.26 sigma at sf fresh
+       on the 30 samples of CI, while the read SNM had 15 to 24 sigma.
+     - medium
+     - The pull-ups were lengthened from 0.13 to 0.18 um, which spends read
+       SNM on write margin. Writing 0 at sf fresh is now 7.26 sigma and
+       writing 1 at sf aged 7.33 sigma on 30 samples (``signoff sim`` of
+       write_margin at sf).
+     - rows write0_margin_wcd and write1_margin_wcd; ``make wm300``
+   * - 21
+     - The sense amplifier's offset sigma was 41 mV against the plan's
+       15 mV, hidden by a large split.
+     - medium
+     - See section 3.
+     - row offset_sigma of the sense amplifier's configuration; sense rows

@@ -82,3 +82,48 @@ sigma/mean near 0.06. The amplifier has not been resized yet. The same
 runs also showed that a search of +-80 mV is too narrow for this spread:
 8 of 150 samples of the first sign-off run hit its edge, so the search now
 spans +-250 mV.
+
+8. Underdrive spread of the NMOS clamp
+======================================
+
+The word-line mismatch bench (``signoff sim signoff/sram16x16.toml
+wl_mismatch`` at sf and fs) gave the minimum-length NMOS clamp a level of
+65 to 143 mV over the corners with a sigma of 7 to 8 mV. The NMOS fights
+the driver PMOS, so the level follows the sf and fs skew, and a 0.15 um
+device has a large threshold spread. The clamp became a PMOS limiter with
+its gate at VSS, in series with an NMOS switch on RD, so the level is a
+ratio of two PMOS. A 0.30/0.26 um limiter held only 26 to 44 mV, and
+1.0/0.26 um gave 75.8 to 118.6 mV with a sigma of 1.6 to 3.1 mV. At
+1.10/0.26 um the same bench gave 80.2 to 126.5 mV over every corner with
+12 fF of estimated word-line wire, and 80.0 to 129.7 mV with the 23 fF
+that the array's extraction gives.
+
+9. RD lead lost to its wire load
+================================
+
+Once RD carried its 15 fF of estimated wire, the word-line bench at ff
+(``signoff sim signoff/sram16x16.toml wl_level --corner ff``) measured RD
+only 0.217 ns ahead of WLEN at 1.32 V against the 0.2 ns of the row, too
+little margin for the extracted load. WLEN was given eight inverter stages,
+and the same run then gave 0.261 ns.
+
+10. Write droop read on the word-line edge
+==========================================
+
+The first run of the write-droop measure at ss (``signoff sim
+signoff/sram16x16.toml wl_level --corner ss``) read 25.5 mV at 1.08 V.
+Its window was fixed at 32 to 40 ns, which no longer lay inside the
+settled part of the write once WLEN had been delayed, so it caught the word
+line on its edge. The window now runs from 1 ns after WLEN rises until WLEN
+falls, and the same run read a droop under 1 mV.
+
+11. Write margin below 5 sigma
+==============================
+
+With 0.13 um pull-ups, writing 0 at sf fresh held 4.26 sigma on the 30
+samples of the sign-off run against the 5 sigma that the plan aims at,
+while every read-SNM lobe had more than 15 sigma. The pull-ups were
+lengthened to 0.18 um, which weakens them against the access device. The
+write-margin bench at sf (``signoff sim signoff/sram16x16.toml
+write_margin --corner sf``) then gave 7.26 sigma writing 0 fresh and
+7.33 sigma writing 1 aged.

@@ -8,10 +8,9 @@ import pathlib
 
 BITS = ROWS = 16
 
-# estimated wire loads, until the blocks are drawn (fF)
+# Estimated wire loads of the nets that are not drawn (fF). The bitlines
+# and word lines come with the extracted array and replica column.
 WIRES = {
-    "bitline": 10,    # 16 cells at about 1.8 um on Metal2, and the periphery
-    "word_line": 12,  # 16 cells at about 2.8 um on Metal1 and Metal3
     "control": 15,    # PRE_N, SAE, WR and WLEN across 16 columns
     "read_mode": 15,  # RD along the 16 drivers and the replica
 }
@@ -46,14 +45,7 @@ def netlist():
         out.append(f"XPRE{bit} pre_n bl{bit} blb{bit} VDD VSS precharge")
         out.append(f"XWD{bit} dq{bit} wr bl{bit} blb{bit} VDD VSS write_driver")
         out.append(f"XSA{bit} bl{bit} blb{bit} sae RST_N Q{bit} VDD VSS sense_amp")
-    out += ["", "* estimated wire loads, removed once the blocks are drawn"]
-    for bit in range(BITS):
-        for line in (f"bl{bit}", f"blb{bit}"):
-            out.append(f"XCW{line} {line} VSS cparasitic c={WIRES['bitline']}f")
-    out.append(f"XCWrbl rbl VSS cparasitic c={WIRES['bitline']}f")
-    for row in range(ROWS):
-        out.append(f"XCWwl{row} wl{row} VSS cparasitic c={WIRES['word_line']}f")
-    out.append(f"XCWrwl rwl VSS cparasitic c={WIRES['word_line']}f")
+    out += ["", "* estimated wire loads of the undrawn control nets"]
     for line in ("pre_n", "sae", "wr", "wlen"):
         out.append(f"XCW{line} {line} VSS cparasitic c={WIRES['control']}f")
     out.append(f"XCWrd rd VSS cparasitic c={WIRES['read_mode']}f")
