@@ -73,20 +73,21 @@ check: test rules blocks signoff yield
 # ==================================================================
 # Their results are recorded in doc/, failures too.
 
-CROSS_BENCHES := snm write_margin wl_mismatch wl_level sense
+CROSS_BENCHES ?= snm write_margin wl_mismatch wl_level sense
+CROSS_OUT     ?= build/crossings
 
 crossings: build
-	mkdir -p build/crossings
-	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ss --out build/crossings/ss_1v08_0c \
-	    2>&1 | tee build/crossings/ss_1v08_0c.log
-	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ff --at vdd=1.08 --out build/crossings/ff_1v08_85c \
-	    2>&1 | tee build/crossings/ff_1v08_85c.log
-	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner fs --at vdd=1.32 --at temp=0 --out build/crossings/fs_1v32_0c \
-	    2>&1 | tee build/crossings/fs_1v32_0c.log
-	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner sf --at temp=85 --out build/crossings/sf_1v08_85c \
-	    2>&1 | tee build/crossings/sf_1v08_85c.log
-	-$(SIGNOFF) sim crossings/sram16x16.toml $(CROSS_BENCHES) --corner ss_bcs,ff_wcs --out build/crossings/wires \
-	    2>&1 | tee build/crossings/wires.log
+	mkdir -p $(CROSS_OUT)
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ss --out $(CROSS_OUT)/ss_1v08_0c \
+	    2>&1 | tee $(CROSS_OUT)/ss_1v08_0c.log
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ff --at vdd=1.08 --out $(CROSS_OUT)/ff_1v08_85c \
+	    2>&1 | tee $(CROSS_OUT)/ff_1v08_85c.log
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner fs --at vdd=1.32 --at temp=0 --out $(CROSS_OUT)/fs_1v32_0c \
+	    2>&1 | tee $(CROSS_OUT)/fs_1v32_0c.log
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner sf --at temp=85 --out $(CROSS_OUT)/sf_1v08_85c \
+	    2>&1 | tee $(CROSS_OUT)/sf_1v08_85c.log
+	-$(SIGNOFF) sim crossings/sram16x16.toml $(CROSS_BENCHES) --corner ss_bcs,ff_wcs --out $(CROSS_OUT)/wires \
+	    2>&1 | tee $(CROSS_OUT)/wires.log
 
 wm300: build
 	$(SIGNOFF) sim $(CONFIG) write_margin --corner sf --samples 300 --out build/wm300 2>&1 | tee build/wm300.log
