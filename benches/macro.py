@@ -18,6 +18,10 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.re
 BENCH_CELLS = ["sg13g2_buf_2", "sg13g2_inv_1"]
 BITS = ROWS = 16
 
+# Solver and integration. ngspice's own sparse solver, because KLU stopped
+# with "timestep too small" on a macro run that the sparse solver finished.
+OPTIONS = ".option sparse method=gear"
+
 
 class BenchError(Exception):
     pass
@@ -50,7 +54,7 @@ def kit_cells(wanted, defined):
     return "\n".join(found)
 
 
-def netlist(cells, aged=0.0, shift=0.025, hierarchy=HIERARCHY):
+def netlist(cells, aged=0.0, shift=0.025, hierarchy=HIERARCHY, kit=BENCH_CELLS):
     """signoff's cells, the levels above them that it does not supply, and the bench cells."""
     text = Path(cells).read_text()
     defined = subcircuits(text)
@@ -62,7 +66,7 @@ def netlist(cells, aged=0.0, shift=0.025, hierarchy=HIERARCHY):
         text += "\n" + level
     if aged:
         text = ageing.age_netlist(text, shift=shift * aged)
-    return text + "\n" + kit_cells(BENCH_CELLS, subcircuits(text)) + "\n"
+    return text + "\n" + kit_cells(kit, subcircuits(text)) + "\n"
 
 
 def simulate(folder, name, text, waveform="wave.txt"):
