@@ -18,9 +18,12 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.re
 BENCH_CELLS = ["sg13g2_buf_2", "sg13g2_inv_1"]
 BITS = ROWS = 16
 
-# Solver and integration. ngspice's own sparse solver, because KLU stopped
-# with "timestep too small" on a macro run that the sparse solver finished.
-OPTIONS = ".option sparse method=gear"
+# Solver and integration. The whole macro runs on KLU, because ngspice's own
+# sparse solver took four times as long on the extracted array (420 ns of
+# the tt pattern). Smaller decks take the sparse solver, which finished a
+# macro run where KLU stopped with "timestep too small" after a write.
+OPTIONS        = ".option klu method=gear reltol=1e-3"
+SPARSE_OPTIONS = ".option sparse method=gear reltol=1e-3"
 
 
 class BenchError(Exception):

@@ -34,7 +34,7 @@ def fail(message):
 def deck(header, cells_path, cycles, vdd):
     points = pattern.stimulus(cycles, vdd=vdd)
     pins = ["CLK", "RST_N", "CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
-    lines = [f"* pattern at {os.environ.get('SIGNOFF_CORNER', '')}", f'.include "{header}"', f'.include "{cells_path}"', ".option klu method=gear", ""]
+    lines = [f"* pattern at {os.environ.get('SIGNOFF_CORNER', '')}", f'.include "{header}"', f'.include "{cells_path}"', macro.OPTIONS, ""]
 
     # supplies: buffers and loads on their own
     lines += ["VDD vdd 0 {vdd}", "VIO vio 0 {vdd}", ""]

@@ -21,8 +21,8 @@
 .param vdd=1.2
 
 * Gear integration: the trapezoidal rule stopped on the CLK buffer at 5 ns.
-* ngspice's own sparse solver, as in the other macro benches, because KLU
-* once stopped after a write where it went on.
+* ngspice's own sparse solver, because KLU once stopped after a write
+* where it went on. On this short deck it costs no more than KLU.
 .option sparse method=gear reltol=1e-3
 
 * supplies: the stimulus buffers and loads have their own

@@ -198,7 +198,7 @@ def stimulus(vdd):
 def front(title, header, cells_path, vdd, pins):
     """Supplies, inputs through kit buffers, and the mode and access flops as sram_ctrl maps them."""
     points = stimulus(vdd)
-    lines = [title, f'.include "{header}"', f'.include "{cells_path}"', macro.OPTIONS, ""]
+    lines = [title, f'.include "{header}"', f'.include "{cells_path}"', macro.SPARSE_OPTIONS, ""]
     lines += ["VDD vdd 0 {vdd}", "VIO vio 0 {vdd}", ""]
 
     # inputs through kit buffers

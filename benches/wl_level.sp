@@ -97,8 +97,9 @@ IVT vtg 0 1u
 * Measures
 * ==================================================================
 
-* solver as in the other macro benches
-.option sparse method=gear reltol=1e-3
+* KLU, as in the pattern bench, where ngspice's own sparse solver took
+* four times as long on the extracted array
+.option klu method=gear reltol=1e-3
 .tran 20p 90n 0 100p
 
 .control

@@ -169,8 +169,19 @@ the fix, and the bench, row or test that covers it now.
        one cell, and the offset was searched with ideal sources at a level
        the bitlines never take.
      - high
-     - See section 3.
-     - sense rows on the extracted replica column and sense amplifier
+     - The sense bench reads row 15 of the extracted array through the
+       macro's own path. The pins pass through kit buffers, ACC, RD, WEQ
+       and the address come from kit flops mapped as in sram_ctrl, DONE
+       clears ACC, and the row decoder and replica_timing drive the
+       extracted replica column. Row 15 holds 1 in column 14 and 0 in
+       column 15, so one read gives both polarities on a fully loaded word
+       line. A second amplifier in the same run, fired by the real SAE
+       buffer, sits on a copy of the drawn column and is searched at the
+       common mode that the read saw at SAE, and the offset is printed
+       beside the split. The split was 637 to 817 mV (means over the
+       corners), and the worst margin was 0.114 in sigma/mean (ss, reading
+       0), from ``signoff sim`` of sense at each corner with 30 samples.
+     - rows sense_read1_wcd and sense_read0_wcd
    * - 17
      - Standby rested on nominal devices and on one held state. In a
        reachable state of the control flops every one of 30 mismatch
