@@ -210,7 +210,13 @@ the fix, and the bench, row or test that covers it now.
      - medium
      - write_margin uses ngspice's own sparse solver with gear and a 20 ps
        step ceiling, which puts the crossing on a grid finer than 0.4 mV.
-       The macro benches set their solver and method in one place.
+       The sense and reset-in-write decks use the sparse solver too. The
+       pattern, standby and word-line benches, which carry the whole
+       extracted array, stay on KLU with gear and reltol 1e-3 set in one
+       place, because the sparse solver took four times as long there
+       (420 ns of the tt pattern deck, run by hand). The random-data run
+       that stopped under KLU is not among the CI's decks, so that case is
+       still open for those three benches.
      - 300-sample run of ``make wm300``, recorded in the write-margin
        record; the sign-off run on the extracted netlists
    * - 20

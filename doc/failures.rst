@@ -127,3 +127,85 @@ lengthened to 0.18 um, which weakens them against the access device. The
 write-margin bench at sf (``signoff sim signoff/sram16x16.toml
 write_margin --corner sf``) then gave 7.26 sigma writing 0 fresh and
 7.33 sigma writing 1 aged.
+
+12. Sense bench too slow on the whole extracted array
+=====================================================
+
+The first sense bench on the macro's own read path put the whole
+extracted array into every step of the offset search, and took 445 to
+507 CPU s a sample (``signoff sim signoff/sram16x16.toml sense --corner
+tt``, stopped after 4 of 30 samples). The bench now reads columns 14 and
+15 of the array with every cell of row 15 on the word line, and searches
+the offset on a second, smaller circuit in the same run. A sample then
+took 28 to 45 CPU s.
+
+13. Operating point of the offset search
+========================================
+
+In every step of the search, gmin stepping failed and source stepping
+took 1,532 iterations to find the operating point (hand runs of the
+bench's deck at tt). A ``.nodeset`` of ACC, RD and WEQ at 0, the state
+that the reset holds the flops in, took a sample from 83 to 39 CPU s.
+
+14. Sense search undecided at ss
+================================
+
+At ss all 30 samples stopped as undecided 1 ns after SAE (``signoff sim
+signoff/sram16x16.toml sense --corner ss``). The switches that hold the
+search amplifier's inputs followed ``rdone_n``, which is only a pulse
+because DONE clears ACC, so they closed again 0.3 ns after SAE, while the
+amplifier was still deciding and its kickback had pulled the inputs down
+by 0.17 to 0.23 V. The switches now follow the SAE buffer's inverted
+output, and the output is read 2 ns after SAE, because the amplifier needs
+about 1 ns at ss. In the next run 7 of 30 samples still failed a 2 mV
+guard around the offset with steps 2.4 to 5.4 mV away that resolved late
+but in the right direction. The guard, the bench's own check that a step
+has decided, is now 10 mV.
+
+15. Sense-amplifier pads below the Metal1 minimum area
+======================================================
+
+The first drawn amplifier failed DRC with 49 errors of M1.d (``signoff run
+signoff/sense_amp.toml --only drawn``). Its 0.29 um gate pads came to
+0.084 um2 against 0.09 um2. The pads are now 0.31 um.
+
+16. Sense amplifier drawn in one row
+====================================
+
+With every finger in one row, 90 um long Metal3 tracks added 252 fF of
+wiring to the amplifier's nets, 18 fF of it between outn and outp. SAE to
+Q took about 1.05 ns at tt, so Q had not risen when the offset bench read
+it, and all 30 samples stopped at the edge of the search (``signoff run
+signoff/sense_amp.toml``). The amplifier was redrawn as stacked strips,
+each a row of islands with short straps, in 401.9 um2 against 1439.1 um2.
+
+17. Extracted amplifier too slow at ss
+======================================
+
+In the strip layout, SAE to Q at ss took 1.33 ns on the extracted netlist,
+beyond the offset bench's 1.29 ns window (``signoff sim
+signoff/sense_amp.toml sense_offset --corner ss --samples 0``). Q is now
+taken from ``qi_n`` through one inverter, and the set-reset latch was
+resized, which brought it to 0.71 ns.
+
+18. Systematic offset from unequal wiring
+=========================================
+
+The strip layout gave sample means of -15 mV at tt and -26.5 mV at ff
+(``signoff sim signoff/sense_amp.toml sense_offset``). The outp strap lay
+at the edge of every channel and outn next to the islands, so outp carried
+about 3 fF more wiring, and the offset moves by about 20 mV for each fF of
+difference. The pair order was swapped in alternate channels and the PMOS
+latch islands were mirrored, and the means fell to -1.2 mV (tt) and
+-3.8 mV (ff).
+
+19. Standby leakage raised by the latch logic
+=============================================
+
+Widening the set-reset latch for speed raised the leakage of one
+amplifier at ff, 1.32 V and 85 C from 27.9 and 23.2 nA (Q = 0 and 1) to
+51.8 and 43.5 nA, about 0.3 uA for the macro (a standby deck of the
+amplifier alone, run by hand). Wide 0.13 um PMOS that are off in standby
+leak 4.2 nA/um against 1.3 nA/um at 0.18 um. Those PMOS were drawn at
+0.18 um and the holding devices were narrowed, which gave 27.4 and 20.1 nA
+extracted.
