@@ -75,18 +75,19 @@ check: test rules blocks signoff yield
 
 CROSS_BENCHES ?= snm write_margin wl_mismatch wl_level sense
 CROSS_OUT     ?= build/crossings
+CROSS_FLAGS   ?=
 
 crossings: build
 	mkdir -p $(CROSS_OUT)
-	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ss --out $(CROSS_OUT)/ss_1v08_0c \
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) $(CROSS_FLAGS) --corner ss --out $(CROSS_OUT)/ss_1v08_0c \
 	    2>&1 | tee $(CROSS_OUT)/ss_1v08_0c.log
-	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ff --at vdd=1.08 --out $(CROSS_OUT)/ff_1v08_85c \
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) $(CROSS_FLAGS) --corner ff --at vdd=1.08 --out $(CROSS_OUT)/ff_1v08_85c \
 	    2>&1 | tee $(CROSS_OUT)/ff_1v08_85c.log
-	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner fs --at vdd=1.32 --at temp=0 --out $(CROSS_OUT)/fs_1v32_0c \
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) $(CROSS_FLAGS) --corner fs --at vdd=1.32 --at temp=0 --out $(CROSS_OUT)/fs_1v32_0c \
 	    2>&1 | tee $(CROSS_OUT)/fs_1v32_0c.log
-	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner sf --at temp=85 --out $(CROSS_OUT)/sf_1v08_85c \
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) $(CROSS_FLAGS) --corner sf --at temp=85 --out $(CROSS_OUT)/sf_1v08_85c \
 	    2>&1 | tee $(CROSS_OUT)/sf_1v08_85c.log
-	-$(SIGNOFF) sim crossings/sram16x16.toml $(CROSS_BENCHES) --corner ss_bcs,ff_wcs --out $(CROSS_OUT)/wires \
+	-$(SIGNOFF) sim crossings/sram16x16.toml $(CROSS_BENCHES) $(CROSS_FLAGS) --corner ss_bcs,ff_wcs --out $(CROSS_OUT)/wires \
 	    2>&1 | tee $(CROSS_OUT)/wires.log
 
 wm300: build

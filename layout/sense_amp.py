@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# sense_amp.py   sense-amplifier layout, one row of fingers
+# sense_amp.py   sense-amplifier layout in stacked strips
 # ------------------------------------------------------------------
-# Every finger sits on its own island with its gate vertical. Source,
-# gate and drain each rise on a Metal2 strip to the Metal3 track of
-# their net above the row, so no two strips share an x and no two
-# tracks share a y.
+# Each strip is a row of diffusion islands with vertical gates. Every
+# gate is contacted above its island and every diffusion column below
+# it, and each net of a strip gets a horizontal Metal2 strap at its own
+# level of that channel. Nets that leave a strip rise on a vertical
+# Metal3 trunk at a fixed x, so Metal2 and Metal3 never turn.
 
 import sys
 from pathlib import Path
@@ -20,212 +21,315 @@ from layout.tech import rect, square  # noqa: E402
 # Geometry (um)
 # ==================================================================
 
-PITCH        = 1.60    # finger to finger
-SD_OFFSET    = 0.50    # source and drain contacts from the gate centre
-STRIP        = 0.20    # Metal2 strip width
-BAR          = 0.21    # Metal1 over a contact column, holding a Via1
-BAR_MIN      = 0.45    # bar height for M1.d
+CONT_GATE    = 0.14    # contact to gate, above Cnt.f
+COLUMN_END   = 0.15    # island end beyond a contact column centre
+ISLAND_GAP   = 0.40
+BAR          = 0.21    # Metal1 over a contact column
+BAR_END      = 0.05    # M1.c1
+GATE_PAD     = 0.31    # Metal1 over a gate contact, for M1.d
 POLY_PAD     = 0.30
-GATE_CONTACT = 0.25    # gate contact centre above the island
 POLY_END     = 0.18    # Gat.c
-PSD_GATE     = 0.30    # pSD.i
-PSD_ACTIV    = 0.18    # pSD.c
-NWELL_ACTIV  = 0.31    # NW.c
+STRAP        = 0.20    # Metal2 strap, Metal3 trunk
+VIA_END      = 0.145   # strap or trunk beyond a via centre
+STRAP_MIN    = 0.75    # M2.d and M3.d at 0.20 um wide
+STRAP_SPACE  = 0.25
+FIRST_LEVEL  = 0.35    # first strap above or below an island
+LEVEL_PITCH  = 0.45
+STRIP_SPACE  = 0.40    # channel to channel
+WELL_SPACE   = 1.00    # extra between the NMOS and PMOS strips
 TIE_WIDTH    = 0.30
-TIE_HEIGHT   = 2.00
-TRACK        = 0.30    # Metal3 track width
-TRACK_PITCH  = 0.60
-TRACK_START  = 3.20    # first track centre
+TIE_MIN      = 0.50    # tie height, for Act.d
+TIE_GAP_N    = 0.50
+TIE_GAP_P    = 0.70
+TIE_PSD      = 0.10    # substrate tie pSD beyond its Activ, for pSD.k
+PSD_GATE     = 0.30    # pSD.i
+NWELL_ACTIV  = 0.40    # above NW.c
+
+assert GATE_PAD * GATE_PAD >= tech.METAL1_AREA, "gate pad below the Metal1 minimum area"
 
 # ==================================================================
-# Row
+# Strips
 # ==================================================================
-# (name, type, W, L, source, gate, drain); "tie" slots hold a substrate
-# or NWell tie and "gap" is empty. A and B fingers of each matched pair
-# go A B B A B A A B, so both have their centroid at the group's centre,
-# with a dummy at each end of the group.
+# An island is (W, [node, gate, node, gate, ..., node]) and its gates take
+# the strip's L, or (W, [...], L) for an island of its own length. Strips
+# are listed bottom to top. The logic strips sit together at the top, so
+# that the x1 and x2 trunks reach the reset strip without running beside
+# qi_n, and the logic nets stay short.
+#
+# The input pair and the NMOS latch are common centroid along x (A A B B
+# B B A A), and the PMOS latch is A B B A. Each of these strips is mirror
+# symmetric about the column centre, the A and B nets rise on trunks
+# placed symmetrically, and the straps of the two sides of every pair
+# are drawn to the same extent.
 
-def pair(first, second, width, length, source, gates, drains):
-    order = "ABBABAAB"
-    fingers = []
-    for index, side in enumerate(order):
-        name, gate, drain, src = (first, gates[0], drains[0], source[0]) if side == "A" else (second, gates[1], drains[1], source[1])
-        fingers.append((f"{name}_{index}", "n" if first.startswith("XN") else "p", width, length, src, gate, drain))
-    return fingers
+PAIR  = ["tail", "BL", "x1", "BL", "tail", "BLB", "x2", "BLB", "tail",
+         "BLB", "x2", "BLB", "tail", "BL", "x1", "BL", "tail"]
+LATCH = [(1.25, ["x1", "outp", "outn", "outp", "x1"]),
+         (1.25, ["x2", "outn", "outp", "outn", "x2", "outn", "outp", "outn", "x2"]),
+         (1.25, ["x1", "outp", "outn", "outp", "x1"])]
 
-
-NMOS_DUMMY = ("dummy", "n", 2.00, 0.26, "VSS", "VSS", "VSS")
-
-NMOS = [("tie", "sub")]
-NMOS += [NMOS_DUMMY]
-NMOS += pair("XNI1", "XNI2", 2.00, 0.26, ("tail", "tail"), ("BL", "BLB"), ("x1", "x2"))
-NMOS += [NMOS_DUMMY, ("tie", "sub"), ("dummy", "n", 1.50, 0.26, "VSS", "VSS", "VSS")]
-NMOS += pair("XNL1", "XNL2", 1.50, 0.26, ("x1", "x2"), ("outp", "outn"), ("outn", "outp"))
-NMOS += [("dummy", "n", 1.50, 0.26, "VSS", "VSS", "VSS")]
-NMOS += [
-    ("XNT",  "n", 2.00, 0.13, "VSS", "SAE",   "tail"),
-    ("tie", "sub"),
-    ("XNA1", "n", 0.30, 0.13, "VSS", "outn",  "set"),
-    ("XNA2", "n", 0.30, 0.13, "VSS", "outp",  "reset"),
-    ("XNA3", "n", 0.30, 0.13, "VSS", "RST_N", "clear"),
-    ("XNS1", "n", 0.30, 0.13, "VSS", "reset", "qi"),
-    ("XNS2", "n", 0.30, 0.13, "VSS", "clear", "qi"),
-    ("XNS3", "n", 0.30, 0.13, "VSS", "qi_n",  "qi"),
-    ("XNR1", "n", 0.30, 0.13, "VSS", "set",   "qi_n"),
-    ("XNR2", "n", 0.30, 0.13, "VSS", "qi",    "qi_n"),
-    ("XNO1", "n", 0.40, 0.13, "VSS", "qi",    "qo_n"),
-    ("XNO2", "n", 1.00, 0.13, "VSS", "qo_n",  "Q"),
-    ("tie", "sub"),
+STRIPS = [
+    # name       type  L     islands
+    ("tail",     "n",  0.13, [(0.60, ["VSS", "SAE", "tail"])]),
+    ("pair",     "n",  0.26, [(0.75, PAIR)]),
+    ("latch_n",  "n",  0.26, LATCH),
+    ("reset",    "p",  0.13, [(0.60, ["outn", "SAE", "VDD"]),
+                              (0.50, ["VDD", "SAE", "x1"]),
+                              (0.50, ["x2", "SAE", "VDD"]),
+                              (0.60, ["VDD", "SAE", "outp"])]),
+    ("latch_p",  "p",  0.50, [(0.30, ["outn", "outp", "VDD", "outn", "outp"]),
+                              (0.30, ["outp", "outn", "VDD", "outp", "outn"])]),
+    ("logic_p",  "p",  0.13, [(1.40, ["set", "outn", "VDD", "outp", "reset"], 0.18),
+                              (0.60, ["clear", "RST_N", "VDD"]),
+                              (1.00, ["VDD", "qi", "mr1"], 0.18),
+                              (1.00, ["mr1", "set", "qi_n"]),
+                              (0.45, ["VDD", "qi_n", "ms2", "clear", "ms1", "reset", "qi"], 0.18),
+                              (1.00, ["VDD", "qi_n", "Q"])]),
+    ("logic_n",  "n",  0.13, [(0.40, ["set", "outn", "VSS", "outp", "reset"]),
+                              (0.30, ["clear", "RST_N", "VSS", "clear", "qi", "qi_n", "VSS", "qi", "qi_n"]),
+                              (0.90, ["qi", "reset", "VSS", "set", "qi_n"]),
+                              (0.50, ["VSS", "qi_n", "Q"])]),
 ]
 
-PMOS = [("tie", "well")]
-PMOS += pair("XPL1", "XPL2", 1.00, 0.50, ("VDD", "VDD"), ("outp", "outn"), ("outn", "outp"))[:4]
-PMOS += [
-    ("XPR1", "p", 0.60, 0.13, "VDD", "SAE",   "outn"),
-    ("XPR2", "p", 0.60, 0.13, "VDD", "SAE",   "outp"),
-    ("XPR3", "p", 0.50, 0.13, "VDD", "SAE",   "x1"),
-    ("XPR4", "p", 0.50, 0.13, "VDD", "SAE",   "x2"),
-    ("XPA1", "p", 0.60, 0.13, "VDD", "outn",  "set"),
-    ("XPA2", "p", 0.60, 0.13, "VDD", "outp",  "reset"),
-    ("XPA3", "p", 0.60, 0.13, "VDD", "RST_N", "clear"),
-    ("tie", "well"),
-    ("XPS1", "p", 0.90, 0.13, "ms1", "reset", "qi"),
-    ("XPS2", "p", 0.90, 0.13, "ms2", "clear", "ms1"),
-    ("XPS3", "p", 0.90, 0.13, "VDD", "qi_n",  "ms2"),
-    ("XPR5", "p", 0.60, 0.13, "mr1", "set",   "qi_n"),
-    ("XPR6", "p", 0.60, 0.13, "VDD", "qi",    "mr1"),
-    ("XPO1", "p", 0.80, 0.13, "VDD", "qi",    "qo_n"),
-    ("XPO2", "p", 2.00, 0.13, "VDD", "qo_n",  "Q"),
-    ("tie", "well"),
-]
+# trunk x from the column centre; the pairs sit mirrored
+TRUNKS = {
+    "tail":  0.0, "qi_n":  0.0,
+    "x1":   -0.5, "x2":    0.5,
+    "BL":   -1.0, "BLB":   1.0,
+    "outn": -1.5, "outp":  1.5,
+    "set":  -2.0, "reset": 2.0,
+    "SAE":  -2.5, "RST_N": 2.5,
+    "clear": -3.0, "qi":   3.0,
+    "VSS":  -4.0, "Q":     4.0,
+    "VDD":   4.5,
+}
+PAIRS = [("outn", "outp"), ("x1", "x2"), ("BL", "BLB")]
 
-# pair() fills eight fingers; the PMOS latch has two a side, so it
-# keeps the first four (A B B A)
-
-NETS = ["VSS", "BL", "BLB", "tail", "x1", "x2", "outn", "outp", "SAE", "set", "reset",
-        "clear", "RST_N", "qi", "qi_n", "ms1", "ms2", "mr1", "qo_n", "Q", "VDD"]
+# Channels where the second net of each pair takes the level next to the
+# island. A strap beside an island sees other neighbours than one at the
+# channel's edge, and 1 fF more on outp than on outn gave about 20 mV of
+# systematic offset extracted. These two flips, found by trial on the
+# extracted netlist, bring the nominal offset within 5.2 mV at tt and ff;
+# at ss it is +15 mV, where the slower decision near the threshold ends
+# late in the SAE pulse.
+FLIPPED = {("latch_n", "below"), ("latch_n", "above")}
 PORTS = ["BL", "BLB", "SAE", "RST_N", "Q", "VDD", "VSS"]
 
 
 # ==================================================================
-# Pieces
+# Placement
 # ==================================================================
 
-def contact_column(cell, x, bottom, top):
-    """Contacts up an island edge and the Metal1 bar over them; returns the bar's top."""
-    count = max(1, int((top - bottom - 2 * tech.ACTIV_OVER_CONT + tech.CONT_SPACE) // (tech.CONT_SIZE + tech.CONT_SPACE)))
+def pitch(length):
+    return tech.CONT_SIZE + 2 * CONT_GATE + length
+
+
+def place(kind, length, islands):
+    """Columns (x, net, W) and gates (x, net, W, L) of a strip, from x = 0."""
+    columns, gates, boxes = [], [], []
+    x = 0.0
+    tallest = max(island[0] for island in islands)
+    tie_height = max(tallest, TIE_MIN)
+    rail = "VSS" if kind == "n" else "VDD"
+    columns.append((x + TIE_WIDTH / 2, rail, tie_height, "tie"))
+    x += TIE_WIDTH + (TIE_GAP_N if kind == "n" else TIE_GAP_P)
+    for width, nodes, *own in islands:
+        gate_length = own[0] if own else length
+        left = x
+        x += COLUMN_END
+        for index, net in enumerate(nodes):
+            if index % 2 == 0:
+                columns.append((x, net, width, "column"))
+            else:
+                x += pitch(gate_length) / 2
+                gates.append((x, net, width, gate_length))
+                x += pitch(gate_length) / 2
+        x += COLUMN_END
+        boxes.append((left, x, width))
+        x += ISLAND_GAP
+    return columns, gates, boxes, x - ISLAND_GAP
+
+
+def levels(spans, flip=False):
+    """Levels for the straps {net: (low, high)}, nearest the island first.
+
+    The nets of each pair take mirrored levels, the outer pair outermost,
+    and the other nets fill the levels between them, left edge first. A
+    flipped channel puts the second net of each pair next to the island.
+    """
+    pairs = [pair for pair in PAIRS if pair[0] in spans and pair[1] in spans]
+    paired = {net for pair in pairs for net in pair}
+    rows, middle = [], {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+        if net in paired:
+            continue
+        for index, end in enumerate(rows):
+            if low - VIA_END >= end + VIA_END + STRAP_SPACE:
+                rows[index] = high
+                middle[net] = index
+                break
+        else:
+            rows.append(high)
+            middle[net] = len(rows) - 1
+    result = {net: len(pairs) + level for net, level in middle.items()}
+    for index, (first, second) in enumerate(pairs):
+        if flip:
+            first, second = second, first
+        result[first] = index
+        result[second] = len(pairs) + len(rows) + len(pairs) - 1 - index
+    return result, 2 * len(pairs) + len(rows)
+
+
+def spans(points, centre, trunked):
+    """x extent of each net's strap, reaching its trunk and mirrored for pairs."""
+    extent = {}
+    for x, net in points:
+        low, high = extent.get(net, (x, x))
+        extent[net] = (min(low, x), max(high, x))
+    for net in extent:
+        if net in trunked:
+            low, high = extent[net]
+            x = centre + TRUNKS[net]
+            extent[net] = (min(low, x), max(high, x))
+    for first, second in PAIRS:
+        if first in extent and second in extent:
+            (a, b), (c, d) = extent[first], extent[second]
+            low = min(a, 2 * centre - d, c, 2 * centre - b)
+            extent[first] = extent[second] = (low, 2 * centre - low)
+    for net, (low, high) in extent.items():
+        short = STRAP_MIN - (high - low + 2 * VIA_END)
+        if short > 0:
+            extent[net] = (low - short / 2, high + short / 2)
+    return extent
+
+
+# ==================================================================
+# Drawing
+# ==================================================================
+
+def via1(cell, x, y):
+    square(cell, tech.VIA1, x, y, tech.VIA1_SIZE)
+
+
+def contacts(cell, x, bottom, top):
+    count = max(1, int((top - bottom - 2 * tech.ACTIV_OVER_CONT + tech.CONT_SPACE) / (tech.CONT_SIZE + tech.CONT_SPACE) + 1e-6))
     span = count * tech.CONT_SIZE + (count - 1) * tech.CONT_SPACE
     first = (bottom + top - span) / 2 + tech.CONT_SIZE / 2
     for index in range(count):
         square(cell, tech.CONT, x, first + index * (tech.CONT_SIZE + tech.CONT_SPACE), tech.CONT_SIZE)
-    low = first - tech.CONT_SIZE / 2 - 0.05
-    high = first + span - tech.CONT_SIZE / 2 + 0.05
-    if high - low < BAR_MIN:
-        middle = (low + high) / 2
-        low, high = middle - BAR_MIN / 2, middle + BAR_MIN / 2
-    rect(cell, tech.METAL1, x - BAR / 2, low, x + BAR / 2, high)
-    return tech.snap(high)
+    return first + span - tech.CONT_SIZE / 2
 
 
-def strip(cell, x, bottom, net, ends):
-    """A Via1 at bottom and a Metal2 strip up to the net's track."""
-    via = tech.snap(bottom - 0.05 - tech.VIA1_SIZE / 2)
-    square(cell, tech.VIA1, x, via, tech.VIA1_SIZE)
-    track = track_y(net)
-    rect(cell, tech.METAL2, x - STRIP / 2, via - tech.VIA1_SIZE / 2 - 0.05, x + STRIP / 2, track + tech.VIA1_SIZE / 2 + 0.05)
-    square(cell, tech.VIA2, x, track, tech.VIA1_SIZE)
-    low, high = ends.get(net, (x, x))
-    ends[net] = (min(low, x), max(high, x))
+def strap(cell, layer, low, high, y):
+    rect(cell, layer, low - VIA_END, y - STRAP / 2, high + VIA_END, y + STRAP / 2)
 
 
-def track_y(net):
-    return tech.snap(TRACK_START + NETS.index(net) * TRACK_PITCH)
+def draw_strip(cell, strip, x0, y0, centre, trunked, vias):
+    name, kind, length, islands = strip
+    columns, gates, boxes, _ = place(kind, length, islands)
+    tallest = max(width for _, _, width in boxes)
+
+    below = spans([(x0 + x, net) for x, net, _, _ in columns], centre, trunked)
+    above = spans([(x0 + x, net) for x, net, _, _ in gates], centre, trunked)
+    low_levels, low_count = levels(below, (name, "below") in FLIPPED)
+    high_levels, high_count = levels(above, (name, "above") in FLIPPED)
+    base = y0 + FIRST_LEVEL + (low_count - 1) * LEVEL_PITCH
+    low_y = {net: tech.snap(base - FIRST_LEVEL - level * LEVEL_PITCH) for net, level in low_levels.items()}
+    high_y = {net: tech.snap(base + tallest + FIRST_LEVEL + level * LEVEL_PITCH) for net, level in high_levels.items()}
+
+    # islands and implant
+    for left, right, width in boxes:
+        rect(cell, tech.ACTIV, x0 + left, base, x0 + right, base + width)
+    if kind == "p":
+        rect(cell, tech.PSD, x0 + boxes[0][0] - PSD_GATE, base - PSD_GATE,
+             x0 + boxes[-1][1] + PSD_GATE, base + tallest + PSD_GATE)
+
+    # diffusion columns and ties, down to their straps
+    for x, net, width, role in columns:
+        x += x0
+        if role == "tie":
+            rect(cell, tech.ACTIV, x - TIE_WIDTH / 2, base, x + TIE_WIDTH / 2, base + width)
+            if kind == "n":
+                rect(cell, tech.PSD, x - TIE_WIDTH / 2 - TIE_PSD, base - TIE_PSD,
+                     x + TIE_WIDTH / 2 + TIE_PSD, base + width + TIE_PSD)
+        top = contacts(cell, x, base, base + width)
+        rect(cell, tech.METAL1, x - BAR / 2, low_y[net] - VIA_END, x + BAR / 2, top + BAR_END)
+        via1(cell, x, low_y[net])
+
+    # gates, up to their straps
+    for x, net, width, length in gates:
+        x += x0
+        y = high_y[net]
+        pad = max(POLY_PAD, length)
+        rect(cell, tech.GATPOLY, x - length / 2, base - POLY_END, x + length / 2, y)
+        rect(cell, tech.GATPOLY, x - pad / 2, y - POLY_PAD / 2, x + pad / 2, y + POLY_PAD / 2)
+        square(cell, tech.CONT, x, y, tech.CONT_SIZE)
+        square(cell, tech.METAL1, x, y, GATE_PAD)
+        via1(cell, x, y)
+
+    for extent, y_of in ((below, low_y), (above, high_y)):
+        for net, (low, high) in extent.items():
+            strap(cell, tech.METAL2, low, high, y_of[net])
+            if net in trunked:
+                vias.setdefault(net, []).append(y_of[net])
+
+    p_box = None
+    if kind == "p":
+        p_box = (x0, base, x0 + boxes[-1][1], base + max(tallest, TIE_MIN))
+    return y_of_top(high_y, base + tallest), p_box
 
 
-def finger(cell, x, width, length, source, gate, drain, ends):
-    left, right = x - SD_OFFSET - 0.08 - tech.ACTIV_OVER_CONT, x + SD_OFFSET + 0.08 + tech.ACTIV_OVER_CONT
-    rect(cell, tech.ACTIV, left, 0, right, width)
-    rect(cell, tech.GATPOLY, x - length / 2, -POLY_END, x + length / 2, width + GATE_CONTACT)
+def y_of_top(high_y, island_top):
+    return max(list(high_y.values()) + [island_top]) + VIA_END
 
-    # gate contact above the island
-    contact_y = width + GATE_CONTACT
-    square(cell, tech.GATPOLY, x, contact_y, POLY_PAD)
-    square(cell, tech.CONT, x, contact_y, tech.CONT_SIZE)
-    square(cell, tech.METAL1, x, contact_y, 0.29)
-    strip(cell, x, contact_y + tech.VIA1_SIZE / 2 + 0.05, gate, ends)
-
-    for side, net in ((-1, source), (1, drain)):
-        top = contact_column(cell, x + side * SD_OFFSET, 0, width)
-        strip(cell, x + side * SD_OFFSET, top, net, ends)
-
-
-def tie(cell, x, kind, ends):
-    rect(cell, tech.ACTIV, x - TIE_WIDTH / 2, 0, x + TIE_WIDTH / 2, TIE_HEIGHT)
-    if kind == "sub":
-        rect(cell, tech.PSD, x - TIE_WIDTH / 2 - 0.03, -0.03, x + TIE_WIDTH / 2 + 0.03, TIE_HEIGHT + 0.03)
-    top = contact_column(cell, x, 0, TIE_HEIGHT)
-    strip(cell, x, top, "VSS" if kind == "sub" else "VDD", ends)
-
-
-# ==================================================================
-# Cell
-# ==================================================================
 
 def build():
     cell = gdstk.Cell("sense_amp")
-    ends = {}
+    widths = [place(kind, length, islands)[3] for _, kind, length, islands in STRIPS]
+    span = max(widths)
+    centre = tech.snap(span / 2)
 
-    x = 0.0
-    for slot in NMOS:
-        if slot[0] == "tie":
-            tie(cell, x, slot[1], ends)
-        else:
-            _, _, width, length, source, gate, drain = slot
-            finger(cell, x, width, length, source, gate, drain, ends)
-        x += PITCH
-    nmos_end = x - PITCH
-
-    # one empty slot to the NWell (NW.d)
-    x += PITCH
-    pmos_start = x
-    for slot in PMOS:
-        if slot[0] == "tie":
-            tie(cell, x, slot[1], ends)
-        else:
-            _, _, width, length, source, gate, drain = slot
-            finger(cell, x, width, length, source, gate, drain, ends)
-        x += PITCH
-    pmos_end = x - PITCH
-
-    # implant and well over the PMOS fingers, leaving the ties out
-    tallest = max(slot[2] for slot in PMOS if slot[0] != "tie")
-    runs, run = [], []
-    for index, slot in enumerate(PMOS):
-        if slot[0] == "tie":
-            if run:
-                runs.append(run)
-            run = []
-        else:
-            run.append(pmos_start + index * PITCH)
-    if run:
-        runs.append(run)
-    edge = SD_OFFSET + 0.08 + tech.ACTIV_OVER_CONT + PSD_ACTIV
-    for run in runs:
-        rect(cell, tech.PSD, run[0] - edge, -PSD_GATE, run[-1] + edge, tallest + PSD_GATE)
-    well_left = pmos_start - TIE_WIDTH / 2 - 0.24
-    well_right = pmos_end + TIE_WIDTH / 2 + 0.24
-    rect(cell, tech.NWELL, well_left, -NWELL_ACTIV - PSD_GATE, well_right, max(tallest, TIE_HEIGHT) + NWELL_ACTIV + PSD_GATE)
-    assert well_left - (nmos_end + SD_OFFSET + 0.15) >= 0.31, "NWell too close to the NMOS row"
-
-    # net tracks and port labels
-    for net, (low, high) in ends.items():
-        y = track_y(net)
-        rect(cell, tech.METAL3, low - 0.15, y - TRACK / 2, high + 0.15, y + TRACK / 2)
-        if net in PORTS:
-            tech.label(cell, tech.METAL3, net, low, y)
-    missing = [net for net in PORTS if net not in ends]
+    counts = {}
+    for _, kind, length, islands in STRIPS:
+        columns, gates, _, _ = place(kind, length, islands)
+        for net in {net for _, net, _, _ in columns} | {net for _, net, _, _ in gates}:
+            counts[net] = counts.get(net, 0) + 1
+    trunked = {net for net, count in counts.items() if count > 1} | set(PORTS)
+    missing = trunked - set(TRUNKS)
     if missing:
-        raise SystemExit(f"sense_amp: no track for {', '.join(missing)}")
+        raise SystemExit(f"sense_amp: no trunk for {', '.join(sorted(missing))}")
+
+    vias, wells = {}, []
+    y = 0.0
+    previous = "n"
+    for strip, width in zip(STRIPS, widths):
+        if strip[1] != previous:
+            y += WELL_SPACE
+            previous = strip[1]
+        x0 = tech.snap(centre - width / 2)
+        top, p_box = draw_strip(cell, strip, x0, y, centre, trunked, vias)
+        if p_box:
+            wells.append(p_box)
+        y = top + STRIP_SPACE + VIA_END
+
+    # one NWell over the PMOS strips and their ties
+    left = min(box[0] for box in wells) - NWELL_ACTIV
+    right = max(box[2] for box in wells) + NWELL_ACTIV
+    rect(cell, tech.NWELL, left, min(box[1] for box in wells) - NWELL_ACTIV,
+         right, max(box[3] for box in wells) + NWELL_ACTIV)
+
+    # trunks and port labels
+    for net, ys in vias.items():
+        x = centre + TRUNKS[net]
+        low, high = min(ys), max(ys)
+        if high - low + 2 * VIA_END < STRAP_MIN:
+            middle = (low + high) / 2
+            low, high = middle - STRAP_MIN / 2 + VIA_END, middle + STRAP_MIN / 2 - VIA_END
+        rect(cell, tech.METAL3, x - STRAP / 2, low - VIA_END, x + STRAP / 2, high + VIA_END)
+        for y_via in ys:
+            square(cell, tech.VIA2, x, y_via, tech.VIA1_SIZE)
+        if net in PORTS:
+            tech.label(cell, tech.METAL3, net, x, ys[0])
     return cell
 
 

@@ -40,6 +40,7 @@ POLY_SPACE       = 0.18   # Gat.b
 POLY_ACTIV       = 0.07   # Gat.d
 METAL1_WIDTH     = 0.16   # M1.a
 METAL1_SPACE     = 0.18   # M1.b
+METAL1_AREA      = 0.09   # M1.d, um2
 METAL2_WIDTH     = 0.20   # M2.a
 METAL2_SPACE     = 0.21   # M2.b
 VIA1_SIZE        = 0.19   # V1.a
