@@ -18,8 +18,11 @@ SHIFT = 0.025
 # Time steps: 20 ps output step and a 200 ps ceiling keep the 100 ps input
 # edges and the sense-amplifier resolution resolved, while the long quiet
 # part of each cycle costs few points. Gear integration, because the
-# trapezoidal rule stopped on the CLK buffer at ss and 0 C.
-STEP, MAXIMUM_STEP = "20p", "200p"
+# trapezoidal rule stopped on the CLK buffer at ss and 0 C. KLU still
+# stopped once with "timestep too small" on the CLK buffer (tt, 0.98 V),
+# and the same deck went through with a 150 ps ceiling, so a run that
+# stops that way is repeated once with the smaller ceiling.
+STEP, MAXIMUM_STEP, RETRY_STEP = "20p", "200p", "150p"
 
 
 def fail(message):
@@ -31,7 +34,7 @@ def fail(message):
 # Deck
 # ==================================================================
 
-def deck(header, cells_path, cycles, vdd):
+def deck(header, cells_path, cycles, vdd, maximum_step=MAXIMUM_STEP):
     points = pattern.stimulus(cycles, vdd=vdd)
     pins = ["CLK", "RST_N", "CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
     lines = [f"* pattern at {os.environ.get('SIGNOFF_CORNER', '')}", f'.include "{header}"', f'.include "{cells_path}"', macro.OPTIONS, ""]
@@ -54,7 +57,7 @@ def deck(header, cells_path, cycles, vdd):
     saved = ["v(clk)"] + [f"v(q{bit})" for bit in range(BITS)] + ["v(xdut.sae)", "i(vdd)"]
     saved += [f"v(xdut.wl{row})" for row in range(ROWS)]
     saved += [f"v(xdut.bl{bit})" for bit in range(BITS)] + [f"v(xdut.blb{bit})" for bit in range(BITS)]
-    lines += ["", ".save " + " ".join(saved), f".tran {STEP} {pattern.stop_time(cycles):.6g} 0 {MAXIMUM_STEP}", ""]
+    lines += ["", ".save " + " ".join(saved), f".tran {STEP} {pattern.stop_time(cycles):.6g} 0 {maximum_step}", ""]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata wave.txt " + " ".join(saved), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -75,7 +78,15 @@ def run():
 
     cells_path = folder / ("netlist_aged.spice" if aged else "netlist.spice")
     cells_path.write_text(macro.netlist(told["netlist"], aged, SHIFT))
-    cpu = macro.simulate(folder, "pattern", deck(told["header"], cells_path, cycles, vdd))
+    try:
+        cpu = macro.simulate(folder, "pattern", deck(told["header"], cells_path, cycles, vdd))
+    except macro.BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"pattern: {error}; repeated with a {RETRY_STEP} step ceiling", file=sys.stderr)
+        (folder / "wave.txt").unlink(missing_ok=True)
+        cpu = macro.simulate(folder, "pattern_retry",
+                             deck(told["header"], cells_path, cycles, vdd, RETRY_STEP))
 
     wave = pattern.read_wrdata(folder / "wave.txt")
     result = pattern.score(wave, cycles, vdd=vdd)

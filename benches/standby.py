@@ -73,14 +73,26 @@ def split_supplies(text):
     return text[:head.end()] + body + text[head.end() + end.start():]
 
 
-def cell_states():
+def cell_nodes(text):
+    """Storage nodes of one cell, flat in the extracted array, nested in the schematic."""
+    head = re.search(r"(?im)^\.subckt\s+array16x16\s.*?^\.ends\b", text, re.S)
+    if not head:
+        raise macro.BenchError("no .subckt array16x16 in the netlist")
+    if re.search(r"(?i)\bxr0c0_q\b", head[0]):
+        return lambda row, column: (f"xdut.xarr.xr{row}c{column}_q", f"xdut.xarr.xr{row}c{column}_qb")
+    if re.search(r"(?im)^xr0c0\s", head[0]):
+        return lambda row, column: (f"xdut.xarr.xr{row}c{column}.q", f"xdut.xarr.xr{row}c{column}.qb")
+    raise macro.BenchError("array16x16 has neither xr0c0_q nor an instance xr0c0")
+
+
+def cell_states(nodes):
     """Checkerboard in every row but the state row, which holds zeros."""
     states = []
     for row in range(ROWS):
         word = 0 if row == STATE_ROW else pattern.checkerboard_word(row)
         for column in range(BITS):
             bit = (word >> column) & 1
-            states.append((f"xdut.xarr.xr{row}c{column}", bit))
+            states.append((*nodes(row, column), bit))
     return states
 
 
@@ -107,11 +119,11 @@ def stimulus(vdd):
     return points
 
 
-def deck(header, cells_path, vdd):
+def deck(header, cells_path, nodes, vdd):
     points = stimulus(vdd)
     pins = ["CLK", "RST_N", "CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
     lines = [f"* standby at {os.environ.get('SIGNOFF_CORNER', '')}", f'.include "{header}"', f'.include "{cells_path}"',
-             ".option klu method=gear", ""]
+             macro.OPTIONS, ""]
     lines += ["VDD vdd 0 {vdd}", "VIO vio 0 {vdd}", ""]
     for pin in pins:
         node = pin.lower()
@@ -123,9 +135,9 @@ def deck(header, cells_path, vdd):
 
     # cells by .ic: a read or write never reaches them before the window
     lines.append("")
-    for cell, bit in cell_states():
-        high, low = ("q", "qb") if bit else ("qb", "q")
-        lines.append(f".ic v({cell}.{high})={{vdd}} v({cell}.{low})=0")
+    for q, qb, bit in cell_states(nodes):
+        high, low = (q, qb) if bit else (qb, q)
+        lines.append(f".ic v({high})={{vdd}} v({low})=0")
 
     saved = ["i(vdd)"] + [f"i(v.xdut.v{block})" for block in BLOCKS] + [f"v(q{bit})" for bit in range(BITS)]
     lines += ["", ".save " + " ".join(saved), f".tran 50p {WINDOW[1]:.6g} 0 500p", ""]
@@ -145,8 +157,9 @@ def run():
     folder = Path(told["dir"])
     vdd = float(told["vdd"])
     cells_path = folder / "netlist.spice"
-    cells_path.write_text(split_supplies(macro.netlist(told["netlist"])))
-    cpu = macro.simulate(folder, "standby", deck(told["header"], cells_path, vdd))
+    text = split_supplies(macro.netlist(told["netlist"]))
+    cells_path.write_text(text)
+    cpu = macro.simulate(folder, "standby", deck(told["header"], cells_path, cell_nodes(text), vdd))
 
     wave = pattern.read_wrdata(folder / "wave.txt")
     total = -pattern.mean_current(wave, "i(vdd)", *WINDOW)

@@ -97,9 +97,9 @@ IVT vtg 0 1u
 * Measures
 * ==================================================================
 
-* KLU, as in the pattern bench, where ngspice's own sparse solver took
-* four times as long on the extracted array
-.option klu method=gear reltol=1e-3
+* ngspice's own sparse solver: KLU stopped with "timestep too small" at
+* sf and 1.32 V, 3.3 ns into the run
+.option sparse method=gear reltol=1e-3
 .tran 20p 90n 0 100p
 
 .control

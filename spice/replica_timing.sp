@@ -122,7 +122,9 @@ XPO5 wr_n wr_i VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 XNO6 WR   wr_n VSS VSS sg13_lv_nmos w=2.00u l=0.13u
 XPO6 WR   wr_n VDD VDD sg13_lv_pmos w=4.00u l=0.13u
 
-* word-line tail, WLEN held four stages more on its fall
+* word-line tail, WLEN held eight stages more on its fall
+* Four stages left the extracted word line at 10.9% of VDD when the
+* precharge turned on at ff and 1.32 V.
 XNL1 wl_1 WLEN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPL1 wl_1 WLEN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XNL2 wl_2 wl_1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
@@ -131,6 +133,14 @@ XNL3 wl_3 wl_2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPL3 wl_3 wl_2 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XNL4 wl_4 wl_3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPL4 wl_4 wl_3 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNL5 wl_5 wl_4 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPL5 wl_5 wl_4 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNL6 wl_6 wl_5 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPL6 wl_6 wl_5 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNL7 wl_7 wl_6 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPL7 wl_7 wl_6 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNL8 wl_8 wl_7 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPL8 wl_8 wl_7 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 
 * PRE_N buffer into 48 um of precharge gates, about 60 fF: 2/4 um final stage,
 * near 60 ps at tt (delay table: inv_x2 gives 97 ps into 50 fF, and this stage
@@ -139,10 +149,10 @@ XPL4 wl_4 wl_3 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 * line is below 10% of VDD
 XNP1 pre_i ACC  VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XNP2 pre_i WLEN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XNP3 pre_i wl_4 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XNP3 pre_i wl_8 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPP1 pre_i ACC  mp1 VDD sg13_lv_pmos w=1.20u l=0.13u
 XPP2 mp1   WLEN mp2 VDD sg13_lv_pmos w=1.20u l=0.13u
-XPP3 mp2   wl_4 VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+XPP3 mp2   wl_8 VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XNP4 pre_1 pre_i VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPP4 pre_1 pre_i VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XNP5 pre_2 pre_1 VSS VSS sg13_lv_nmos w=0.80u l=0.13u
