@@ -187,7 +187,17 @@ the fix, and the bench, row or test that covers it now.
        reachable state of the control flops every one of 30 mismatch
        samples read above 2 uA at ff, 1.32 V and 85 C.
      - high
-     - See section 3.
+     - The standby bench sets the cells, flops and latches by ``.ic`` and
+       a short stimulus in that state (a read of the all-zero row 15 with
+       D = 0xFFFF, then the clock stopped low and A and D at 0), runs a
+       60 ns transient and prints the current of each block. Every one of
+       30 samples at ff, 1.32 V and 85 C is held to 2 uA. The redrawn sense
+       amplifier cut its share from 0.61 to 0.31 uA, and the nominal total
+       is 1.86 uA: array 0.33, decoder 0.18, columns 0.20, sense 0.31,
+       control 0.70 and replica 0.14 uA (``signoff sim`` of standby at ff
+       without samples). Holding A and D in latches cut the control to
+       0.52 uA, but the reset-in-write deck then did not finish in 30
+       minutes, so the flops stay and the plan's 1.0 uA is listed as open.
      - row standby_mismatch; standby row of the pattern bench
    * - 18
      - RD had no wire load and led WLEN by only 0.240 ns at ff. The
@@ -232,5 +242,11 @@ the fix, and the bench, row or test that covers it now.
      - The sense amplifier's offset sigma was 41 mV against the plan's
        15 mV, hidden by a large split.
      - medium
-     - See section 3.
+     - The latch, pair and reset devices were resized, and the amplifier
+       was drawn with its input pair and NMOS latch in common centroid,
+       its PMOS latch in mirrored islands, and equal wiring on outn and
+       outp. The extracted amplifier's offset sigma is 12.2 mV at tt,
+       11.0 mV at ss and 14.5 mV at ff on 30 samples each (``signoff run``
+       of the sense amplifier's configuration), and the sense bench prints
+       the offset beside the split.
      - row offset_sigma of the sense amplifier's configuration; sense rows

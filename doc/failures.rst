@@ -209,3 +209,58 @@ amplifier alone, run by hand). Wide 0.13 um PMOS that are off in standby
 leak 4.2 nA/um against 1.3 nA/um at 0.18 um. Those PMOS were drawn at
 0.18 um and the holding devices were narrowed, which gave 27.4 and 20.1 nA
 extracted.
+
+20. Precharge on while the extracted word line falls
+====================================================
+
+On the extracted array the word line was still at 10.9% of VDD when the
+precharge turned on at ff and 1.32 V (``signoff sim signoff/sram16x16.toml
+wl_level --corner ff --at vdd=1.32``), against the 10% of the row, and at
+11.5% with worst-case wires (``make crossings``). The word-line tail that
+holds PRE_N low after WLEN falls had four inverter stages. It now has
+eight, and the same runs read 0.56% and 0.65%.
+
+21. KLU stops on the macro benches
+==================================
+
+KLU with gear stopped with "timestep too small" on the word-line bench at
+sf and 1.32 V, 3.3 ns into the run (``signoff sim crossings/sram16x16.toml
+wl_level --corner ff_wcs,sf --at vdd=1.32``), and on the pattern bench at
+tt and 0.98 V, 211 ns in, on the CLK input buffer (``signoff sim
+signoff/sram16x16.toml pattern --corner tt --at aged=0``). The word-line
+bench now uses ngspice's own sparse solver. The pattern bench stays on KLU,
+because the sparse solver took four times as long on the extracted array,
+and a run that stops on its time step is repeated once with a 150 ps step
+ceiling in place of 200 ps, with which the failed deck went through.
+
+22. Read energy over 4 pJ
+=========================
+
+The first pattern run on the extracted array (``signoff sim
+signoff/sram16x16.toml pattern --corner tt``) read 4.76 pJ a read against
+4 pJ. A run with each block on its own supply, by hand, put 2.6 to
+2.8 pJ in the 16 sense amplifiers, 0.6 to 0.7 pJ in the control, 0.78 pJ in
+the replica path, 0.4 pJ in the columns and 0.2 pJ in the decoder. One
+amplifier fired alone took 148 fJ with the 6 um latch and 187 fJ with the
+8 um latch that the offset had first asked for. The amplifier was resized
+to 82 fJ on the schematic (pair 3/0.26 um, latch 5/0.26 um, tail
+0.6/0.13 um), but its extraction takes 135 fJ, about 60 fJ of it in
+wiring. A 74 fJ sizing could not decide within the SAE pulse at ss once
+drawn, and moving the logic strips beside the latch took the extracted
+figure of that sizing from 140 to 127 fJ. The macro then read 4.31 pJ at
+tt (``signoff sim signoff/sram16x16.toml pattern --corner tt --at
+aged=0``), and the row stays open until the amplifier is drawn more
+compactly.
+
+23. Latches for the address and data
+====================================
+
+Holding A and D in kit latches in place of flops cut the control's
+standby share from 0.71 to 0.52 uA (``signoff sim signoff/sram16x16.toml
+standby --corner ff``). A first version also gated the latches with ACC,
+and the controller's Icarus bench failed because no DONE followed the
+first write. Yosys' slang front end then turned each latch with a clear
+into a plain latch and gates. Once that was mended, KLU stopped with
+"timestep too small" on the standby deck, and the reset-in-write deck did
+not finish in 30 minutes (``signoff sim signoff/sram16x16.toml
+reset_write --corner tt``). The cause was not found, so the flops stay.
