@@ -153,6 +153,49 @@ the row sweeps it, both supplies.
      - 0.276
      - 0.170
 
+The nominal read of the sense bench (4.5 min wall for the six crossings)
+gave the following split, offset and worse margin, in mV, with the drawn
+amplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Split
+     - Offset
+     - Worse margin
+   * - ss_1v08_0c
+     - 819.8
+     - 88.4
+     - 731.4
+   * - ff_1v08_85c
+     - 801.2
+     - -11.2
+     - 790.0
+   * - fs_1v32_0c
+     - 1049.8
+     - -0.5
+     - 1049.3
+   * - sf_1v08_85c
+     - 725.5
+     - -11.2
+     - 714.3
+   * - ss_bcs
+     - 802.6
+     - 67.9
+     - 734.8
+   * - ff_wcs
+     - 979.0
+     - 3.4
+     - 975.6
+
+At ss the offset that the bench finds is 68 to 88 mV on nominal devices,
+against 11 mV of sigma and a few mV of mean in the amplifier's own offset
+bench, whose inputs sit near VDD. The macro's bench searches at the common
+mode of the read (0.63 V at ss), where the drawn amplifier decides
+more slowly. Its cause was not traced further. The margin stays above
+700 mV.
+
 With mismatch, the read word line stayed between 80.0 mV (ff_1v08_85c)
 and 129.7 mV (ss_1v08_0c at 1.32 V) below VDD in every sample.
 

@@ -5,9 +5,9 @@ built on sg13_lv devices for one supply of 1.08 to 1.32 V over 0 to 85 C.
 It holds calibration and equaliser tables that are written once and read for
 years, so the pull-up on the high side of every cell stays in NBTI stress.
 The macro keeps its read margin after that stress by word-line underdrive in
-reads only: a minimum-length NMOS clamp on each word line fights the driver's
-PMOS and holds the selected word line 60 to 150 mV below VDD while RD is
-high, and is off in writes. Reads are self-timed by a replica bitline, and a
+reads only: a clamp on each word line, a PMOS limiter switched by an NMOS
+on RD, fights the driver's PMOS and holds the selected word line 60 to
+150 mV below VDD while RD is high, and is off in writes. Reads are self-timed by a replica bitline, and a
 write lasts until the falling clock edge. Every margin is judged fresh and
 aged, where aged is a 25 mV rise of |Vth| on the stressed pull-up of each
 cell.
@@ -70,13 +70,22 @@ kind (ngspice, Yosys, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`):
 
 | command      | what it does |
 |--------------|--------------|
-| `make demo`  | builds the netlists and runs the pattern bench at the typical corner, printing its figures |
-| `make check` | builds everything, runs the tests and then the whole sign-off run |
+| `make demo`  | builds the netlists and layouts and runs the pattern bench at the typical corner, printing its figures |
+| `make check` | builds everything, runs the tests and the own rule measurement, signs off each drawn block and then the macro, and prints the yield table |
 
-`make tables` regenerates the gm/ID and delay tables in sizing/. CI runs
-`.ci/run`, which installs numpy and pytest, calls `make check`, prints the
-pending list and its own elapsed time, and fails unless signoff's verdict is
-PASS or OPEN.
+Longer runs stay outside CI, and their results are kept in doc/:
+
+| command          | what it does |
+|------------------|--------------|
+| `make crossings` | the cell, word-line and sense benches where the supply and temperature ranges cross the process corners, and on the wire capacitors at the opposite extreme |
+| `make wm300`     | the write margin at sf with 300 samples, written into doc/write_margin_300.rst |
+| `make tables`    | the gm/ID and delay tables in sizing/ |
+| `make yield`     | the worst-case distance and array yield of every margin row, from the last sign-off run |
+
+CI runs `.ci/run`, which installs make and patch from Debian when they are
+missing and numpy, pytest and gdstk from PyPI, calls `make check`, prints
+the pending list and its own elapsed time, and fails unless every
+configuration's verdict is PASS or OPEN.
 
 The project needs `signoff`, the sign-off command of this machine. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
@@ -87,10 +96,12 @@ that failed is on the pending list in signoff/pending, which CI prints.
 | folder    | contents |
 |-----------|----------|
 | spice/    | one block a file; array16x16.py, sram16x16.py type out the array and the top level |
+| layout/   | one gdstk script for each drawn block, the layer table, the own rule measurement and the PNG renderer |
 | rtl/      | sram_ctrl.sv, its Yosys script and the SPICE netlist writer |
 | benches/  | ngspice decks and command benches; the sram_ctrl testbench in benches/tb/ |
 | retain/   | product code: ageing rewrite, SNM, worst-case distance and yield, pattern sequence and measures |
 | sizing/   | gm/ID and delay table generators with their tables |
-| signoff/  | sign-off configuration, the locked limits and the pending list |
+| signoff/  | sign-off configurations of the macro and of each drawn block, the locked limits and the pending list |
+| crossings/ | the configuration that adds the wire-capacitor crossings for `make crossings` |
 | tests/    | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/      | design review and design failures |
+| doc/      | design review, design failures, range crossings, the 300-sample write margin and layout pictures |
