@@ -25,6 +25,12 @@ BITS = ROWS = 16
 OPTIONS        = ".option klu method=gear reltol=1e-3"
 SPARSE_OPTIONS = ".option sparse method=gear reltol=1e-3"
 
+# KLU still stopped on the CLK input buffer now and then (ss at 3.8 ns, tt
+# and 0.98 V at 211 ns). Both decks went through with 1 Tohm from every
+# node to ground, which adds about 1 pA a node, so a run that stops on its
+# time step is repeated once that way.
+RETRY_OPTIONS  = OPTIONS + " rshunt=1e12"
+
 
 class BenchError(Exception):
     pass
@@ -72,8 +78,26 @@ def netlist(cells, aged=0.0, shift=0.025, hierarchy=HIERARCHY, kit=BENCH_CELLS):
     return text + "\n" + kit_cells(kit, subcircuits(text)) + "\n"
 
 
-def simulate(folder, name, text, waveform="wave.txt"):
-    """Runs one deck; returns its CPU seconds, or raises on any sign of a failed run."""
+def simulate(folder, name, text, waveform="wave.txt", retry=None):
+    """Runs one deck; returns its CPU seconds, or raises on any sign of a failed run.
+
+    A run that stops with "timestep too small" is repeated once with the
+    deck that retry gives, or with RETRY_OPTIONS in place of OPTIONS.
+    """
+    try:
+        return run_deck(folder, name, text, waveform)
+    except BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        again = retry if retry is not None else text.replace(OPTIONS, RETRY_OPTIONS)
+        if again == text:
+            raise
+        print(f"{name}: {error}; repeated once", file=sys.stderr)
+        (Path(folder) / waveform).unlink(missing_ok=True)
+        return run_deck(folder, f"{name}_retry", again, waveform)
+
+
+def run_deck(folder, name, text, waveform):
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
     before = os.times()

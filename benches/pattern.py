@@ -18,10 +18,9 @@ SHIFT = 0.025
 # Time steps: 20 ps output step and a 200 ps ceiling keep the 100 ps input
 # edges and the sense-amplifier resolution resolved, while the long quiet
 # part of each cycle costs few points. Gear integration, because the
-# trapezoidal rule stopped on the CLK buffer at ss and 0 C. KLU still
-# stopped once with "timestep too small" on the CLK buffer (tt, 0.98 V),
-# and the same deck went through with a 150 ps ceiling, so a run that
-# stops that way is repeated once with the smaller ceiling.
+# trapezoidal rule stopped on the CLK buffer at ss and 0 C. A run that
+# stops on its time step is repeated once with the shunts of
+# macro.RETRY_OPTIONS and a 150 ps ceiling.
 STEP, MAXIMUM_STEP, RETRY_STEP = "20p", "200p", "150p"
 
 
@@ -34,10 +33,10 @@ def fail(message):
 # Deck
 # ==================================================================
 
-def deck(header, cells_path, cycles, vdd, maximum_step=MAXIMUM_STEP):
+def deck(header, cells_path, cycles, vdd, maximum_step=MAXIMUM_STEP, options=macro.OPTIONS):
     points = pattern.stimulus(cycles, vdd=vdd)
     pins = ["CLK", "RST_N", "CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
-    lines = [f"* pattern at {os.environ.get('SIGNOFF_CORNER', '')}", f'.include "{header}"', f'.include "{cells_path}"', macro.OPTIONS, ""]
+    lines = [f"* pattern at {os.environ.get('SIGNOFF_CORNER', '')}", f'.include "{header}"', f'.include "{cells_path}"', options, ""]
 
     # supplies: buffers and loads on their own
     lines += ["VDD vdd 0 {vdd}", "VIO vio 0 {vdd}", ""]
@@ -78,15 +77,8 @@ def run():
 
     cells_path = folder / ("netlist_aged.spice" if aged else "netlist.spice")
     cells_path.write_text(macro.netlist(told["netlist"], aged, SHIFT))
-    try:
-        cpu = macro.simulate(folder, "pattern", deck(told["header"], cells_path, cycles, vdd))
-    except macro.BenchError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        print(f"pattern: {error}; repeated with a {RETRY_STEP} step ceiling", file=sys.stderr)
-        (folder / "wave.txt").unlink(missing_ok=True)
-        cpu = macro.simulate(folder, "pattern_retry",
-                             deck(told["header"], cells_path, cycles, vdd, RETRY_STEP))
+    cpu = macro.simulate(folder, "pattern", deck(told["header"], cells_path, cycles, vdd),
+                         retry=deck(told["header"], cells_path, cycles, vdd, RETRY_STEP, macro.RETRY_OPTIONS))
 
     wave = pattern.read_wrdata(folder / "wave.txt")
     result = pattern.score(wave, cycles, vdd=vdd)
