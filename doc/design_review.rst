@@ -224,9 +224,11 @@ the fix, and the bench, row or test that covers it now.
        pattern, standby and word-line benches, which carry the whole
        extracted array, stay on KLU with gear and reltol 1e-3 set in one
        place, because the sparse solver took four times as long there
-       (420 ns of the tt pattern deck, run by hand). The random-data run
-       that stopped under KLU is not among the CI's decks, so that case is
-       still open for those three benches.
+       (420 ns of the tt pattern deck, run by hand). A macro run that stops
+       on its time step is repeated once with 1 Tohm shunts on every node
+       (and a 150 ps ceiling in the pattern bench). KLU's stops are not
+       closed: the repeat still stopped on one deck outside the sign-off
+       runs (tt, 0.98 V, fresh).
      - 300-sample run of ``make wm300``, recorded in the write-margin
        record; the sign-off run on the extracted netlists
    * - 20

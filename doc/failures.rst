@@ -229,9 +229,16 @@ wl_level --corner ff_wcs,sf --at vdd=1.32``), and on the pattern bench at
 tt and 0.98 V, 211 ns in, on the CLK input buffer (``signoff sim
 signoff/sram16x16.toml pattern --corner tt --at aged=0``). The word-line
 bench now uses ngspice's own sparse solver. The pattern bench stays on KLU,
-because the sparse solver took four times as long on the extracted array,
-and a run that stops on its time step is repeated once with a 150 ps step
-ceiling in place of 200 ps, with which the failed deck went through.
+because the sparse solver took four times as long on the extracted array.
+The first whole CI run on the extracted netlists then stopped at ss,
+fresh, 3.8 ns in, on the same buffer. Runs by hand of the first 30 ns
+of that deck went past that point with 1 Tohm shunts on every node
+(``rshunt``) or with ``trtol=1``, and stopped with ``maxord=2``, the
+trapezoidal rule, tighter absolute tolerances or a 1e-4 reltol. A run that stops on its time step is now
+repeated once with the shunts and a 150 ps step ceiling. That repeat went
+through the ss deck, but stopped at 2 ns on the tt, 0.98 V fresh deck,
+which the 150 ps ceiling alone had taken to the end. That deck is not among
+the sign-off runs, and the stop is still open.
 
 22. Read energy over 4 pJ
 =========================
