@@ -29,7 +29,13 @@ SPARSE_OPTIONS = ".option sparse method=gear reltol=1e-3"
 # and 0.98 V at 211 ns). Both decks went through with 1 Tohm from every
 # node to ground, which adds about 1 pA a node, so a run that stops on its
 # time step is repeated once that way.
-RETRY_OPTIONS  = OPTIONS + " rshunt=1e12"
+RETRY_OPTIONS        = OPTIONS + " rshunt=1e12"
+SPARSE_RETRY_OPTIONS = SPARSE_OPTIONS + " rshunt=1e12"
+
+
+def with_retry_options(text):
+    """The same deck with the shunts of a repeated run."""
+    return text.replace(OPTIONS, RETRY_OPTIONS).replace(SPARSE_OPTIONS, SPARSE_RETRY_OPTIONS)
 
 
 class BenchError(Exception):
@@ -78,21 +84,24 @@ def netlist(cells, aged=0.0, shift=0.025, hierarchy=HIERARCHY, kit=BENCH_CELLS):
     return text + "\n" + kit_cells(kit, subcircuits(text)) + "\n"
 
 
-def simulate(folder, name, text, waveform="wave.txt", retry=None):
+def simulate(folder, name, text, waveform="wave.txt", retry=None, before_retry=None):
     """Runs one deck; returns its CPU seconds, or raises on any sign of a failed run.
 
     A run that stops with "timestep too small" is repeated once with the
-    deck that retry gives, or with RETRY_OPTIONS in place of OPTIONS.
+    deck that retry gives, or with the shunts of with_retry_options;
+    before_retry can rewrite the files that the deck sources.
     """
     try:
         return run_deck(folder, name, text, waveform)
     except BenchError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        again = retry if retry is not None else text.replace(OPTIONS, RETRY_OPTIONS)
+        again = retry if retry is not None else with_retry_options(text)
         if again == text:
             raise
         print(f"{name}: {error}; repeated once", file=sys.stderr)
+        if before_retry:
+            before_retry()
         (Path(folder) / waveform).unlink(missing_ok=True)
         return run_deck(folder, f"{name}_retry", again, waveform)
 

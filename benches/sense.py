@@ -409,25 +409,29 @@ def run():
     cells_path = folder / "netlist.spice"
     cells_path.write_text(text)
 
-    (folder / "search.sp").write_text(search_deck(told["header"], cells_path, vdd, load_slice, extracted,
-                                                  schematic_replica, SCHEMATIC_WIRES["bitline"]))
+    search = folder / "search.sp"
+    search.write_text(search_deck(told["header"], cells_path, vdd, load_slice, extracted,
+                                  schematic_replica, SCHEMATIC_WIRES["bitline"]))
     cpu = macro.simulate(folder, "sense", read_deck(told["header"], cells_path, vdd, read_slice, extracted,
-                                                    schematic_replica))
+                                                    schematic_replica),
+                         before_retry=lambda: search.write_text(macro.with_retry_options(search.read_text())))
 
-    log = (folder / "sense.log").read_text(errors="replace")
+    # the log of the run that went through, after a repeat if there was one
+    log_path = next(path for path in (folder / "sense_retry.log", folder / "sense.log") if path.is_file())
+    log = log_path.read_text(errors="replace")
     bad = [line.strip() for line in log.splitlines()
            if re.search(r"(?i)no such vector|not found|can't find|equals what|source stepping failed", line)]
     if bad:
-        fail(f"ngspice: {'; '.join(bad[:2])}; see {folder}/sense.log")
+        fail(f"ngspice: {'; '.join(bad[:2])}; see {log_path}")
 
     # Gmin stepping can fall short of an operating point, and source
     # stepping then finds it. Every analysis must end with one.
     analyses = len(re.findall(r"(?m)^Initial Transient Solution", log))
     if analyses != STEPS + 1 or log.count("Starting source stepping") != log.count("Source stepping completed"):
-        fail(f"{analyses} of the {STEPS + 1} transients found an operating point; see {folder}/sense.log")
+        fail(f"{analyses} of the {STEPS + 1} transients found an operating point; see {log_path}")
     found = figures(log)
     if missing := [name for name in FIGURES if name not in found]:
-        fail(f"ngspice printed no {', '.join(missing)}; see {folder}/sense.log")
+        fail(f"ngspice printed no {', '.join(missing)}; see {log_path}")
     if not (found["q_read1"] > vdd / 2 and found["q_read0"] < vdd / 2):
         fail(f"the columns read {found['q_read1']:.3f} V and {found['q_read0']:.3f} V for 1 and 0, "
              "so the split is no margin")
@@ -436,7 +440,7 @@ def run():
     offset = found["offset_found_mv"]
     steps = [(float(mid) * 1000, float(out)) for mid, out in re.findall(r"(?m)^search step (\S+) (\S+)\s*$", log)]
     if len(steps) != STEPS:
-        fail(f"the search logged {len(steps)} of its {STEPS} steps; see {folder}/sense.log")
+        fail(f"the search logged {len(steps)} of its {STEPS} steps; see {log_path}")
 
     # A step near the offset can still be resolving when its output is read
     # (at ss and 0 C, 2 to 5 mV from it, 2 ns after SAE), and its sign still

@@ -36,32 +36,52 @@ cell.
 
 ## 2. Results
 
-The figures come from the whole sign-off run of CI on a clean clone,
-`signoff run signoff/sram16x16.toml`, on the schematic netlists with
-estimated wire loads. No block is drawn yet, so every figure is a schematic
-figure; none comes from an extracted layout or the model.
+The extracted figures come from the whole sign-off run of CI on a clean
+clone of commit 5b741b7 (`signoff run signoff/sram16x16.toml`, after each
+drawn block's own run). The array, the replica column and the sense
+amplifier are drawn, and signoff simulates their extracted netlists in
+every macro bench. The decoder, drivers, precharge, write drivers,
+replica timing and control are still schematics with estimated wire loads
+on the undrawn control nets. The cell rows (read SNM and write margin)
+stay on the schematic cell, as the specification asks.
 
-| row | limit | figure | where |
-|-----|-------|--------|-------|
-| pattern, 50 MHz | 0 bits wrong | 0 | all 5 corners, fresh and aged |
-| pattern, 0.98 V (stretch) | 0 bits wrong | 0 | tt, aged |
-| read access | at most 5 ns | 2.99 ns (0 C), 2.94 ns (85 C) | ss, 1.08 V, fresh and aged |
-| standby current | at most 2 uA | 1.81 uA | ff, 1.32 V, 85 C |
-| read energy | at most 4 pJ | 2.77 pJ | tt, 1.2 V, 27 C |
-| read SNM, sigma/mean | at most 0.25 | 0.043 (mean 222 mV, sigma 9.6 mV) | fs, aged, 30 samples |
-| write margin less 100 mV, sigma/mean | at most 0.25 | 0.228 (margin mean 184 mV, sigma 19 mV) | sf, fresh, 30 samples |
-| write margin, mean less 3 sigma | at least 100 mV | 127 mV | sf, fresh, 30 samples |
-| word-line underdrive | 60 to 150 mV | 65.3 to 142.7 mV | sf at 1.08 V to fs at 1.32 V |
-| word-line droop in writes | at most 10 mV | 4.1 mV | ss, 1.08 V |
-| sense margin, sigma/mean | at most 0.25 | 0.066 (margin mean 883 mV) | sf, 30 samples |
+The table gives each binding row with its extracted figure beside the
+schematic figure of the last whole run on schematics (CI run of commit
+ea6cf89, before the sense amplifier was resized and drawn and the
+precharge tail lengthened).
 
-The sense-amplifier offset has a sigma of 34 to 46 mV over the corners,
-against the 15 mV that the plan aimed at. The bitline split at sense enable
-is 0.9 to 1.1 V, so the margin rows hold with room. The split is large
-because a 16-row bitline is fast against the detector and SAE delay.
+| row | limit | extracted | schematic | where |
+|-----|-------|-----------|-----------|-------|
+| pattern, 50 MHz | 0 bits wrong | 0 | 0 | all 5 corners, fresh and aged |
+| read access | at most 5 ns | 3.61 ns (0 C), 3.59 ns (85 C) | 2.99 ns, 2.94 ns | ss, 1.08 V, fresh and aged |
+| standby current | at most 2 uA | 1.63 uA | 1.81 uA | ff, 1.32 V, 85 C |
+| read energy | at most 4 pJ | 4.33 pJ, missed | 2.77 pJ | tt, 1.2 V, 27 C |
+| standby, every one of 30 samples | at most 2 uA | STANDBY_MC | not run | ff, 1.32 V, 85 C, leakiest held state |
+| sense margin, sigma/mean | at most 0.25 | SENSE_WCD | 0.066 | worst corner, 30 samples |
 
-One pattern run takes 12 to 13.5 CPU minutes (713 to 805 s in the same
-run), so the pattern bench has a time-out of 27 minutes.
+Three things move the figures apart. The kit's model gives a schematic
+device (pre_layout=1) an allowance in its overlap and length terms that an
+extracted device drops, and an extracted device carries the junction areas
+of its drawn diffusions in place of the model's default (Tool notes,
+section 4). The drawn word line carries 23 fF of wire against the 12 fF
+that was estimated, and a drawn bitline 6.6 fF against 10 fF.
+The sense amplifier was resized between the two runs for its offset
+(sigma 41 mV to 11 to 14.5 mV), which made it slower and, with its drawn
+wiring of about 60 fF, dearer: the sixteen amplifiers take about 2.5 pJ
+of a read, which is why the read-energy row is missed and open. The
+standby figure fell because the new amplifier leaks less.
+
+The other rows, from the same run:
+
+TABLE_OTHER
+
+`make yield` prints the worst-case distance and the array yield of every
+margin row from that run; its worst row was YIELD_WORST.
+
+One extracted pattern run takes 14 to 19 CPU minutes on a loaded machine
+(862 s at ss aged when fewer runs shared the cores, 1129 s for the ss
+fresh run that was repeated after its time step failed), so the pattern
+bench has a time-out of 40 minutes. The whole CI run took CI_TIME.
 
 ## 3. Use
 
