@@ -56,8 +56,8 @@ precharge tail lengthened).
 | read access | at most 5 ns | 3.61 ns (0 C), 3.59 ns (85 C) | 2.99 ns, 2.94 ns | ss, 1.08 V, fresh and aged |
 | standby current | at most 2 uA | 1.63 uA | 1.81 uA | ff, 1.32 V, 85 C |
 | read energy | at most 4 pJ | 4.33 pJ, missed | 2.77 pJ | tt, 1.2 V, 27 C |
-| standby, every one of 30 samples | at most 2 uA | STANDBY_MC | not run | ff, 1.32 V, 85 C, leakiest held state |
-| sense margin, sigma/mean | at most 0.25 | SENSE_WCD | 0.066 | worst corner, 30 samples |
+| standby, every one of 30 samples | at most 2 uA | 1.898 to 1.957 uA in the first 16 samples | not run | ff, 1.32 V, 85 C, leakiest held state |
+| sense margin, sigma/mean | at most 0.25 | 0.089 (ss, reading 0); sf 29 of 30 samples, see below | 0.066 | worst corner, 30 samples |
 
 Three things move the figures apart. The kit's model gives a schematic
 device (pre_layout=1) an allowance in its overlap and length terms that an
@@ -73,15 +73,39 @@ standby figure fell because the new amplifier leaks less.
 
 The other rows, from the same run:
 
-TABLE_OTHER
+The cell rows of the same run, on the schematic cell with 30 samples
+each, as sigma over mean of the margin less its bound (at most 0.25), with
+the worst corner and age:
+
+| row | worst | where |
+|-----|-------|-------|
+| read SNM, lobe holding 1 | 0.062 (mean 202.7 mV, sigma 12.5 mV) | fs, aged |
+| read SNM, lobe holding 0 | 0.054 (mean 214.9 mV, sigma 11.7 mV) | fs |
+| write 0, margin less 100 mV | 0.138 (mean 152.2 mV, sigma 21.0 mV) | sf, fresh |
+| write 1, margin less 100 mV | 0.136 (mean 152.2 mV, sigma 20.8 mV) | sf, aged |
+
+These were read from the sample folders of the run by a short script,
+because the run had not finished when this was written. The word-line rows on one
+driver with a full row gave an underdrive of 80.0 to 129.7 mV over every
+sample at the five corners and both supply ends, sigma/mean at most 0.095
+(`signoff sim` of wl_mismatch at each corner), and the 300-sample write
+margin at sf is recorded in doc/write_margin_300.rst (8.07 sigma at
+worst).
 
 `make yield` prints the worst-case distance and the array yield of every
-margin row from that run; its worst row was YIELD_WORST.
+margin row from the run's values; CI prints it after the sign-off run.
 
-One extracted pattern run takes 14 to 19 CPU minutes on a loaded machine
-(862 s at ss aged when fewer runs shared the cores, 1129 s for the ss
-fresh run that was repeated after its time step failed), so the pattern
-bench has a time-out of 40 minutes. The whole CI run took CI_TIME.
+In that run one sense sample at sf (15 of 30) stopped with "timestep too
+small" on the CLK input buffer, so the sense rows at sf had 29 values and
+the run failed. A run that stops that way is now repeated once with
+1 Tohm shunts on every node (commit 35b85d8); that commit was not taken
+through a whole CI run.
+
+One extracted pattern run took 16 to 20 CPU minutes in that run with
+every core busy (1107 s at ss aged, 1129 s for the ss fresh run that was
+repeated after its time step failed), and 14.4 minutes (862 s, ss aged)
+in an earlier CI run that was stopped, so the pattern bench has a
+time-out of 40 minutes.
 
 ## 3. Use
 
