@@ -88,9 +88,8 @@ These were read from the sample folders of the run by a short script,
 because the run had not finished when this was written. The word-line rows on one
 driver with a full row gave an underdrive of 80.0 to 129.7 mV over every
 sample at the five corners and both supply ends, sigma/mean at most 0.095
-(`signoff sim` of wl_mismatch at each corner), and the 300-sample write
-margin at sf is recorded in doc/write_margin_300.rst (8.07 sigma at
-worst).
+(`signoff sim` of wl_mismatch at each corner). The 300-sample write
+margin at sf, in the record "Run of make wm300", is 8.07 sigma at worst.
 
 `make yield` prints the worst-case distance and the array yield of every
 margin row from the run's values; CI prints it after the sign-off run.
@@ -122,7 +121,7 @@ Longer runs stay outside CI, and their results are kept in doc/:
 | command          | what it does |
 |------------------|--------------|
 | `make crossings` | the cell, word-line and sense benches where the supply and temperature ranges cross the process corners, and on the wire capacitors at the opposite extreme |
-| `make wm300`     | the write margin at sf with 300 samples, written into doc/write_margin_300.rst |
+| `make wm300`     | the write margin at sf with 300 samples, with its record written into doc/ |
 | `make tables`    | the gm/ID and delay tables in sizing/ |
 | `make yield`     | the worst-case distance and array yield of every margin row, from the last sign-off run |
 
