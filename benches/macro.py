@@ -99,7 +99,9 @@ def simulate(folder, name, text, waveform="wave.txt", retry=None, before_retry=N
         again = retry if retry is not None else with_retry_options(text)
         if again == text:
             raise
-        print(f"{name}: {error}; repeated once", file=sys.stderr)
+        # signoff voids a run whose output carries ngspice's own message, so
+        # the repeat is noted without it; the first log stays in the folder
+        print(f"{name}: repeated once with shunts on every node, first run in {name}.log", file=sys.stderr)
         if before_retry:
             before_retry()
         (Path(folder) / waveform).unlink(missing_ok=True)
