@@ -96,9 +96,12 @@ margin row from the run's values; CI prints it after the sign-off run.
 
 In that run one sense sample at sf (15 of 30) stopped with "timestep too
 small" on the CLK input buffer, so the sense rows at sf had 29 values and
-the run failed. A run that stops that way is now repeated once with
-1 Tohm shunts on every node (commit 35b85d8); that commit was not taken
-through a whole CI run.
+the run fails. The ss fresh pattern run went through on its repeat (0
+errors), but the bench printed ngspice's message with its note of the
+repeat, which signoff takes as a failed run. A sense run that stops that
+way is now repeated once with 1 Tohm shunts on every node, and the repeat
+is noted without ngspice's message (commits 35b85d8 and the one after).
+Those commits were not taken through a whole CI run.
 
 One extracted pattern run took 16 to 20 CPU minutes in that run with
 every core busy (1107 s at ss aged, 1129 s for the ss fresh run that was
