@@ -56,7 +56,7 @@ precharge tail lengthened).
 | read access | at most 5 ns | 3.61 ns (0 C), 3.59 ns (85 C) | 2.99 ns, 2.94 ns | ss, 1.08 V, fresh and aged |
 | standby current | at most 2 uA | 1.63 uA | 1.81 uA | ff, 1.32 V, 85 C |
 | read energy | at most 4 pJ | 4.33 pJ, missed | 2.77 pJ | tt, 1.2 V, 27 C |
-| standby, every one of 30 samples | at most 2 uA | 1.898 to 1.957 uA in the first 16 samples | not run | ff, 1.32 V, 85 C, leakiest held state |
+| standby, every one of 30 samples | at most 2 uA | 1.887 to 1.957 uA, mean 1.924 uA | not run | ff, 1.32 V, 85 C, leakiest held state |
 | sense margin, sigma/mean | at most 0.25 | 0.089 (ss, reading 0); sf 29 of 30 samples, see below | 0.066 | worst corner, 30 samples |
 
 Three things move the figures apart. The kit's model gives a schematic
