@@ -101,7 +101,10 @@ errors), but the bench printed ngspice's message with its note of the
 repeat, which signoff takes as a failed run. A sense run that stops that
 way is now repeated once with 1 Tohm shunts on every node, and the repeat
 is noted without ngspice's message (commits 35b85d8 and the one after).
-Those commits were not taken through a whole CI run.
+Those commits were not taken through a whole CI run. The sense bench at
+sf alone on them (`signoff sim signoff/sram16x16.toml sense --corner sf`)
+repeated sample 15 and met every sense row on 30 samples: sense_read1_wcd
+0.068, sense_read0_wcd 0.068.
 
 One extracted pattern run took 16 to 20 CPU minutes in that run with
 every core busy (1107 s at ss aged, 1129 s for the ss fresh run that was
