@@ -53,6 +53,23 @@ def subcircuits(text):
     return {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
 
 
+def subcircuit(text, name):
+    body = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
+    if not body:
+        raise BenchError(f"no .subckt {name} in the netlist")
+    return body[0]
+
+
+def is_extracted(body):
+    """True for signoff's extraction, which names its wiring capacitors Cw."""
+    return bool(re.search(r"(?m)^Cw", body))
+
+
+def cell_node(instance, extracted, row, column, side):
+    """A storage node of one cell: flat in the extracted array, nested in the schematic."""
+    return f"{instance}.xr{row}c{column}_{side}" if extracted else f"{instance}.xr{row}c{column}.{side}"
+
+
 def kit_cells(wanted, defined):
     """The bench's own kit cells, taken from the kit's file unless the netlist has them."""
     if not KIT_CELLS.is_file():

@@ -82,17 +82,6 @@ BITLINE = re.compile(r"(?i)^(BL|BLB)(\d+)$")
 WORD_LINE = re.compile(r"(?i)^WL(\d+)$")
 
 
-def subcircuit(text, name):
-    body = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
-    if not body:
-        raise macro.BenchError(f"no .subckt {name} in the netlist")
-    return body[0]
-
-
-def is_extracted(body):
-    return bool(re.search(r"(?m)^Cw", body))
-
-
 def stored(row, column, side):
     """1 when the node holds VDD in the checkerboard."""
     bit = (row + column) % 2
@@ -101,10 +90,10 @@ def stored(row, column, side):
 
 def array_slice(text, name, columns, row=None):
     """Columns and one row of array16x16 as their own subcircuit, and the wiring on each of its nets (fF)."""
-    body = subcircuit(text, "array16x16").splitlines()
+    body = macro.subcircuit(text, "array16x16").splitlines()
     ports = [f"BL{column}" for column in columns] + [f"BLB{column}" for column in columns]
     ports += [f"WL{index}" for index in range(ROWS)] + ["VDD", "VSS"]
-    extracted = is_extracted("\n".join(body))
+    extracted = macro.is_extracted("\n".join(body))
 
     def kept(net):
         cell = CELL_NET.match(net)
@@ -166,17 +155,13 @@ def farads(value):
     return float(match[1]) * scale.get(match[2].lower(), 1.0)
 
 
-def cell_node(instance, extracted, row, column, side):
-    return f"{instance}.xr{row}c{column}_{side}" if extracted else f"{instance}.xr{row}c{column}.{side}"
-
-
 def initial_states(instance, extracted, columns, rows):
     settings = []
     for row in rows:
         for column in columns:
             high, low = ("q", "qb") if stored(row, column, "q") else ("qb", "q")
-            settings.append(f".ic v({cell_node(instance, extracted, row, column, high)})={{vdd}} "
-                            f"v({cell_node(instance, extracted, row, column, low)})=0")
+            settings.append(f".ic v({macro.cell_node(instance, extracted, row, column, high)})={{vdd}} "
+                            f"v({macro.cell_node(instance, extracted, row, column, low)})=0")
     return settings
 
 
@@ -405,7 +390,7 @@ def run():
     text = macro.netlist(told["netlist"], hierarchy=["spice/array16x16.sp", "spice/row_decoder.sp"], kit=KIT)
     read_slice, _, extracted = array_slice(text, "read_slice", list(COLUMNS), ROW)
     load_slice, wires, _ = array_slice(text, "load_slice", [OFFSET_COLUMN])
-    schematic_replica = not is_extracted(subcircuit(text, "replica_column"))
+    schematic_replica = not macro.is_extracted(macro.subcircuit(text, "replica_column"))
     cells_path = folder / "netlist.spice"
     cells_path.write_text(text)
 

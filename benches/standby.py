@@ -74,15 +74,10 @@ def split_supplies(text):
 
 
 def cell_nodes(text):
-    """Storage nodes of one cell, flat in the extracted array, nested in the schematic."""
-    head = re.search(r"(?im)^\.subckt\s+array16x16\s.*?^\.ends\b", text, re.S)
-    if not head:
-        raise macro.BenchError("no .subckt array16x16 in the netlist")
-    if re.search(r"(?i)\bxr0c0_q\b", head[0]):
-        return lambda row, column: (f"xdut.xarr.xr{row}c{column}_q", f"xdut.xarr.xr{row}c{column}_qb")
-    if re.search(r"(?im)^xr0c0\s", head[0]):
-        return lambda row, column: (f"xdut.xarr.xr{row}c{column}.q", f"xdut.xarr.xr{row}c{column}.qb")
-    raise macro.BenchError("array16x16 has neither xr0c0_q nor an instance xr0c0")
+    """Storage nodes of one cell of the array in this netlist."""
+    extracted = macro.is_extracted(macro.subcircuit(text, "array16x16"))
+    return lambda row, column: (macro.cell_node("xdut.xarr", extracted, row, column, "q"),
+                                macro.cell_node("xdut.xarr", extracted, row, column, "qb"))
 
 
 def cell_states(nodes):
