@@ -36,14 +36,17 @@ cell.
 
 ## 2. Results
 
-The extracted figures come from the whole sign-off run of CI on a clean
-clone of commit 5b741b7 (`signoff run signoff/sram16x16.toml`, after each
-drawn block's own run). The array, the replica column and the sense
-amplifier are drawn, and signoff simulates their extracted netlists in
-every macro bench. The decoder, drivers, precharge, write drivers,
-replica timing and control are still schematics with estimated wire loads
-on the undrawn control nets. The cell rows (read SNM and write margin)
-stay on the schematic cell, as the specification asks.
+The extracted figures come from the whole CI run on a clean clone of
+commit d4a95a8 (`.ci/run`, whose `signoff run signoff/sram16x16.toml`
+follows each drawn block's own run). The array, the replica column and
+the sense amplifier are drawn, and signoff simulates their extracted
+netlists in every macro bench. The decoder, drivers, precharge, write
+drivers, replica timing and control are still schematics with estimated
+wire loads on the undrawn control nets. signoff's table words every
+status "on the schematic" and labels the macro's netlist "schematic",
+while its notes name only the undrawn blocks as simulated with no layout
+extracted. The cell rows (read SNM and write
+margin) stay on the schematic cell, as the specification asks.
 
 The table gives each binding row with its extracted figure beside the
 schematic figure of the last whole run on schematics (CI run of commit
@@ -57,7 +60,7 @@ precharge tail lengthened).
 | standby current | at most 2 uA | 1.63 uA | 1.81 uA | ff, 1.32 V, 85 C |
 | read energy | at most 4 pJ | 4.33 pJ, missed | 2.77 pJ | tt, 1.2 V, 27 C |
 | standby, every one of 30 samples | at most 2 uA | 1.887 to 1.957 uA, mean 1.924 uA | not run | ff, 1.32 V, 85 C, leakiest held state |
-| sense margin, sigma/mean | at most 0.25 | 0.089 (ss, reading 0); sf 29 of 30 samples, see below | 0.066 | worst corner, 30 samples |
+| sense, split less offset, sigma/mean | at most 0.25 | 0.068 (sf, reading 1), 0.089 (ss, reading 0) | 0.066 | worst corner, 30 samples |
 
 Three things move the figures apart. The kit's model gives a schematic
 device (pre_layout=1) an allowance in its overlap and length terms that an
@@ -71,46 +74,53 @@ wiring of about 60 fF, dearer: the sixteen amplifiers take about 2.5 pJ
 of a read, which is why the read-energy row is missed and open. The
 standby figure fell because the new amplifier leaks less.
 
-The other rows, from the same run:
-
 The cell rows of the same run, on the schematic cell with 30 samples
 each, as sigma over mean of the margin less its bound (at most 0.25), with
 the worst corner and age:
 
 | row | worst | where |
 |-----|-------|-------|
-| read SNM, lobe holding 1 | 0.062 (mean 202.7 mV, sigma 12.5 mV) | fs, aged |
-| read SNM, lobe holding 0 | 0.054 (mean 214.9 mV, sigma 11.7 mV) | fs |
-| write 0, margin less 100 mV | 0.138 (mean 152.2 mV, sigma 21.0 mV) | sf, fresh |
-| write 1, margin less 100 mV | 0.136 (mean 152.2 mV, sigma 20.8 mV) | sf, aged |
+| read SNM, lobe holding 1 | 0.062 | fs, aged |
+| read SNM, lobe holding 0 | 0.054 | fs, aged |
+| write 0, margin less 100 mV | 0.138 | sf, fresh |
+| write 1, margin less 100 mV | 0.136 | sf, aged |
 
-These were read from the sample folders of the run by a short script,
-because the run had not finished when this was written. The word-line rows on one
-driver with a full row gave an underdrive of 80.0 to 129.7 mV over every
-sample at the five corners and both supply ends, sigma/mean at most 0.095
-(`signoff sim` of wl_mismatch at each corner). The 300-sample write
-margin at sf, in the record "Run of make wm300", is 8.07 sigma at worst.
+The word-line and timing rows of the same run. The two sigma/mean rows
+and the 300-sample range come from one schematic word-line driver with a
+full row's load (the wl_mismatch bench); the others run the macro bench
+on the extracted array and replica column:
+
+| row | limit | figure | where |
+|-----|-------|--------|-------|
+| underdrive less 60 mV, sigma/mean | at most 0.25 | 0.095 | ff, 1.08 V |
+| 150 mV less underdrive, sigma/mean | at most 0.25 | 0.090 | tt, 1.32 V |
+| underdrive over all 300 samples | 60 to 150 mV | 80.0 to 129.7 mV | 5 corners, both supply ends |
+| write word line below VDD | at most 10 mV | 7.0 mV | ss, 1.08 V |
+| RD ahead of WLEN | at least 0.2 ns | 0.259 ns | ff, 1.32 V |
+| word line when the precharge turns on | at most 10 % of VDD | 0.56 % | ff, 1.32 V |
+| WR after PRE_N passes VDD - abs(Vtp) | at least 0 ns | 0.173 ns | ff, 1.32 V |
+| bits of row 0 changed by a reset in a write | 0 | 0 | tt |
+
+The underdrive range over samples was read from the 300 run logs of the
+wl_mismatch bench by a short script. The 300-sample write margin at sf,
+in the record "Run of make wm300", is 8.07 sigma at worst.
 
 `make yield` prints the worst-case distance and the array yield of every
 margin row from the run's values; CI prints it after the sign-off run.
+In this run its worst row is write 0 at sf, fresh: a worst-case distance
+of 7.26 sigma and an array yield of 1.00000 over 256 cells, as printed to
+five places.
 
-In that run one sense sample at sf (15 of 30) stopped with "timestep too
-small" on the CLK input buffer, so the sense rows at sf had 29 values and
-the run fails. The ss fresh pattern run went through on its repeat (0
-errors), but the bench printed ngspice's message with its note of the
-repeat, which signoff takes as a failed run. A sense run that stops that
-way is now repeated once with 1 Tohm shunts on every node, and the repeat
-is noted without ngspice's message (commits 35b85d8 and the one after).
-Those commits were not taken through a whole CI run. The sense bench at
-sf alone on them (`signoff sim signoff/sram16x16.toml sense --corner sf`)
-repeated sample 15 and met every sense row on 30 samples: sense_read1_wcd
-0.068, sense_read0_wcd 0.068.
+In this run the sense sample 15 at sf stopped with "timestep too small"
+on its CLK input buffer and was repeated once with 1 Tohm shunts on every
+node, as the bench does; the repeat gave a margin of 729.9 mV and the
+sense rows at sf had all 30 samples. The ss fresh pattern run stopped the
+same way on its CLK input and its repeat read 0 bits wrong.
 
-One extracted pattern run took 16 to 20 CPU minutes in that run with
-every core busy (1107 s at ss aged, 1129 s for the ss fresh run that was
-repeated after its time step failed), and 14.4 minutes (862 s, ss aged)
-in an earlier CI run that was stopped, so the pattern bench has a
-time-out of 40 minutes.
+One extracted pattern run took 16 to 19 CPU minutes in this run with
+every core busy (947 to 1121 s, the most at ss fresh with its repeat),
+so the pattern bench has a time-out of 40 minutes. The whole CI run
+took 5864 s (97.7 minutes) on 8 cores.
 
 ## 3. Use
 
