@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 NETLISTS := build/rtl/sram_ctrl.sp build/spice/bitcell_aged.sp
 
 .PHONY: all build netlists layouts demo check test rules signoff blocks yield \
-        crossings wm300 tables clean
+        flow crossings wm300 tables clean
 
 all: build
 
@@ -67,6 +67,10 @@ yield:
 	$(PYTHON) -m retain.yield_report build/signoff/sram16x16/spec/values.csv
 
 check: test rules blocks signoff yield
+
+# control logic through the kit's OpenROAD flow
+flow:
+	flow/run.sh build/flow
 
 # ==================================================================
 # Longer runs outside CI
