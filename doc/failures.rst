@@ -271,3 +271,28 @@ into a plain latch and gates. Once that was mended, KLU stopped with
 "timestep too small" on the standby deck, and the reset-in-write deck did
 not finish in 30 minutes (``signoff sim signoff/sram16x16.toml
 reset_write --corner tt``). The cause was not found, so the flops stay.
+
+24. Output deadlines of sram_ctrl counted from the clock pin
+============================================================
+
+The first constraints of the routed control logic counted every output
+deadline from the CLK port, and the slow corner missed setup by 0.39 ns
+(``signoff sim signoff/sram16x16.toml logic_flow --corner tt``). The
+clock tree takes 0.36 ns at slow and each output port buffer another
+0.14 ns, while the budget holds 0.45 ns from CLK to ACC. WLEN follows ACC
+through the same tree, so the deadlines now count from the clock pin of
+the ACC flop, and the flow no longer buffers the ports. The same run then
+gave a setup slack of 0.041 ns at slow and a hold slack of 0.113 ns at
+fast.
+
+25. Replica discharge in the model
+==================================
+
+The model first took the replica's time as C_RBL (VDD - Vtrip) / (k I_cell)
+from the word line's 50 % point, with the settled cell current. That gave
+1/2.6 to 1/2.9 of the time measured on the extracted replica column
+(``signoff sim signoff/sram16x16.toml model --corner tt``), because the
+cells conduct little while the word line is still rising and the
+detector adds its own delay. A factor fitted on the replica block's own
+simulation at the corner now scales the equation, and the model's access
+came within 4.4 % of the transistors in the same run.
