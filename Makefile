@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 NETLISTS := build/rtl/sram_ctrl.sp build/spice/bitcell_aged.sp
 
 .PHONY: all build netlists layouts demo check test rules signoff blocks yield \
-        flow crossings wm300 tables clean
+        flow crossings wm300 tables curves datasheet clean
 
 all: build
 
@@ -101,6 +101,16 @@ wm300: build
 tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
+
+# datasheet tables and curves from the last sign-off run; RUN names it
+RUN ?= $(error give the run, for example RUN="CI run of commit 0123abc")
+
+datasheet:
+	$(PYTHON) doc/datasheet_tables.py "$(RUN)"
+
+# needs matplotlib, which CI does not install
+curves: build
+	$(PYTHON) doc/curves.py
 
 clean:
 	rm -rf build

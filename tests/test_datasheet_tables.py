@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------
+# test_datasheet_tables.py   datasheet tables from run values
+# ------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+
+import datasheet_tables as tables  # noqa: E402
+
+RUN = ROOT / "tests/cases/datasheet/run"
+
+
+def line_of(lines, start):
+    found = [line for line in lines if line.startswith(start)]
+    assert len(found) == 1, lines
+    return found[0].split()
+
+
+def test_macro_figures_fresh_and_aged():
+    lines = tables.macro_table(tables.Run(RUN))
+    words = line_of(lines, "bits read wrong, pattern at 50 MHz           tt")
+    assert words[-4:-2] == ["0", "2"]
+    access = [line for line in lines if line.startswith("read access") and "0 C" in line][0].split()
+    assert "3.607" in access and "3.603" in access
+
+
+def test_underdrive_range_takes_both_reads():
+    lines = tables.word_line_table(tables.Run(RUN))
+    assert "91.4 to 91.8" in " ".join(line_of(lines, "tt      1.08"))
+
+
+def test_margin_worst_in_both_orders():
+    lines = tables.margin_table(tables.Run(RUN))
+    words = line_of(lines, "write0_margin_wcd")
+    # WCD 4.0 fresh and 5.0 aged at sf; the yield is taken at the worst, 4.0
+    assert "4.0 / 5.0" in " ".join(words)
+    assert words[-2] == "0.99192"
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(tables.TableError):
+        tables.Run(tmp_path)
+
+
+def test_garbled_value_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nwrite0_margin_wcd,\"sf aged=0, sigma/mean of 30 samples\",abc,,schematic\n")
+    with pytest.raises(tables.TableError):
+        tables.margin_table(tables.Run(tmp_path))
+
+
+def test_model_table_needs_a_model_run():
+    with pytest.raises(tables.TableError):
+        tables.model_table(tables.Run(RUN))
