@@ -187,26 +187,28 @@ def write_margins(run, corner="sf"):
 # Access time against VDD at ss
 # ==================================================================
 
-def access(run, corner="ss"):
-    sweeps = sorted((run / "spec" / "model").glob(f"{corner}*/model_sweep.csv"))
-    if not sweeps:
-        raise CurveError(f"no model sweep at {corner} under {run}")
+def access(run, extra, corner="ss"):
+    sweep = run / "spec" / "model" / corner / "model_sweep.csv"
+    if not sweep.is_file():
+        raise CurveError(f"{sweep}: no such file")
+    with sweep.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise CurveError(f"{sweep}: empty")
     figure, axis = plt.subplots(figsize=SIZE)
-    for sweep in sweeps:
-        with sweep.open(newline="") as handle:
-            rows = list(csv.DictReader(handle))
-        if not rows:
-            raise CurveError(f"{sweep}: empty")
-        vdd = [float(row["vdd"]) for row in rows]
-        ns = [float(row["access_ns"]) for row in rows]
-        axis.plot(vdd, ns, "-", label=f"model, {sweep.parent.name.replace('_', ' ')}")
+    axis.plot([float(row["vdd"]) for row in rows], [float(row["access_ns"]) for row in rows], "-",
+              label=f"model, {corner}, 0 C")
 
+    # the model bench's own transistor run, at the corner's supply and at
+    # any supplies of the extra runs
     points = []
-    for log in sorted((run / "spec" / "model").glob(f"{corner}*/run.log")):
-        found = re.search(r"(?m)^transistor_access_ns = ([0-9.eE+-]+)", log.read_text())
-        vdd = re.search(r"vdd[_=]([0-9.]+)", log.parent.name)
-        if found:
-            points.append((float(vdd[1]) if vdd else 1.08, float(found[1]), "model bench, extracted"))
+    for folder in [run] + extra:
+        for log in sorted((folder / "spec" / "model").glob(f"{corner}*/command.log")):
+            found = re.search(r"(?m)^transistor_access_ns = ([0-9.eE+-]+)", log.read_text())
+            vdd = re.search(r"vdd_([0-9.]+)", log.parent.name)
+            if not found:
+                raise CurveError(f"{log}: no transistor_access_ns")
+            points.append((float(vdd[1]) if vdd else 1.08, float(found[1]), "model bench, extracted, 0 C"))
     with (run / "spec" / "values.csv").open(newline="") as handle:
         for record in csv.DictReader(handle):
             if record["row"] in ("read_access", "read_access_hot"):
@@ -245,6 +247,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet curves")
     parser.add_argument("--run", default="build/signoff/sram16x16", help="sign-off run folder")
     parser.add_argument("--work", default="build/curves", help="scratch folder")
+    parser.add_argument("--extra", nargs="*", default=[], help="run folders of the model bench at other supplies")
     parser.add_argument("--only", nargs="*", default=["butterfly", "word_line", "write_margin", "access"])
     arguments = parser.parse_args(argv)
     run, work = ROOT / arguments.run, ROOT / arguments.work
@@ -253,7 +256,7 @@ def main(argv=None):
     makers = {"butterfly":    lambda: butterfly(work, "fs"),
               "word_line":    lambda: word_line(work, "tt", 1.2),
               "write_margin": lambda: write_margins(run),
-              "access":       lambda: access(run)}
+              "access":       lambda: access(run, [ROOT / folder for folder in arguments.extra])}
     try:
         for name in arguments.only:
             print(f"curves: wrote {makers[name]().relative_to(ROOT)}")

@@ -6,9 +6,9 @@ sram16x16 design review
 ========
 
 The plan of the macro was reviewed before any circuit was drawn. Three
-reviewers, each hunting one kind of failure (normal operation; limits,
+review passes, each hunting one kind of failure (normal operation; limits,
 errors and mode changes; the budgets), worked concrete cases through the
-plan by hand. A second reading of the plan and the specification later
+plan step by step. A second reading of the plan and the specification later
 added two cases (13 and 14). A review of the landed schematic macro,
 which read its netlists, benches and control logic and ran decks of its
 own, added findings 15 to 21. Every finding below was taken into the

@@ -296,3 +296,17 @@ cells conduct little while the word line is still rising and the
 detector adds its own delay. A factor fitted on the replica block's own
 simulation at the corner now scales the equation, and the model's access
 came within 4.4 % of the transistors in the same run.
+
+26. Word-line deck stopped under the clamp fault
+================================================
+
+In the CI run of commit 39561e4 the planted clamp four times too wide was
+not counted as caught, because the word-line deck at fs and 1.08 V
+stopped with "timestep too small" on the CLK input buffer 0.78 ns into
+the run, before any input had moved. The same deck went through with
+KLU, with reltol at 1e-4, with a 50 ps step ceiling, with the trapezoidal
+rule and with vntol at 1e-7, and stopped again with abstol at 1e-13 or
+gmin at 1e-13 (each run by ngspice on a copy of that deck). KLU had
+stopped the nominal deck at sf and 1.32 V before, so vntol was cut to
+1e-7, which doubles the deck's time to about two CPU minutes. The copy
+then read 220 mV of underdrive, outside the window.

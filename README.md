@@ -36,9 +36,12 @@ cell.
 
 ## 2. Results
 
-The extracted figures come from the whole CI run on a clean clone of
-commit d4a95a8 (`.ci/run`, whose `signoff run signoff/sram16x16.toml`
-follows each drawn block's own run). The array, the replica column and
+The datasheet (sram16x16 datasheet, section 4) gives every figure at
+every corner. The figures here come from the whole CI run on a clean clone
+of commit 39561e4 (`.ci/run`, whose `signoff run signoff/sram16x16.toml`
+follows each drawn block's own run), and each transistor figure is the
+same as in the earlier run of commit d4a95a8. That run ended SIGNOFF FAIL
+on one planted fault, as section 2.1 says. The array, the replica column and
 the sense amplifier are drawn, and signoff simulates their extracted
 netlists in every macro bench. The decoder, drivers, precharge, write
 drivers, replica timing and control are still schematics with estimated
@@ -117,10 +120,50 @@ node, as the bench does; the repeat gave a margin of 729.9 mV and the
 sense rows at sf had all 30 samples. The ss fresh pattern run stopped the
 same way on its CLK input and its repeat read 0 bits wrong.
 
-One extracted pattern run took 16 to 19 CPU minutes in this run with
-every core busy (947 to 1121 s, the most at ss fresh with its repeat),
-so the pattern bench has a time-out of 40 minutes. The whole CI run
-took 5864 s (97.7 minutes) on 8 cores.
+One extracted pattern run took 16 to 19 CPU minutes in the run of
+d4a95a8 with every core busy (947 to 1121 s, the most at ss fresh with
+its repeat), so the pattern bench has a time-out of 40 minutes. The
+whole CI run of 39561e4 took 6698 s (111.6 minutes) on 8 cores, against
+5864 s for d4a95a8 before the model, logic and flow benches and their
+three faults were added.
+
+### 2.1 Model, logic and faults
+
+The real-number model (model/sram16x16_model.sv) takes its parameters
+from block simulations of the extracted blocks at the same corner, in
+the model bench, which also runs a short transistor sequence of the
+whole macro (reset, four writes, four reads). The figures of the CI run
+of 39561e4 are given in the table below.
+
+| corner | access, model | access, transistors | error | underdrive, model | underdrive, transistors |
+|--------|---------------|---------------------|-------|-------------------|-------------------------|
+| tt, 1.20 V, 27 C | 2.059 ns | 2.154 ns | 4.4 % (limit 15 %) | 108.0 mV | 107.9 mV |
+| ss, 1.08 V, 0 C  | 3.387 ns | 3.582 ns | 5.4 % | 93.0 mV | 91.5 mV |
+| ff, 1.32 V, 85 C | 1.423 ns | 1.503 ns | 5.3 % | 116.3 mV | 117.8 mV |
+
+The self-checking testbench around the model (benches/tb/sram16x16_tb.sv,
+with rtl/sram_ctrl.sv inside the model) checked 413 reads with 0
+failures, and the reset test sampled Q 1040 times after reset with 0
+unknown outputs. The OpenROAD flow of sram_ctrl (flow/, 50 MHz, 5 %
+derate, routed) gave a setup slack of 0.041 ns at slow and 0.284 ns at
+fast, a hold slack of 0.277 ns at slow and 0.113 ns at fast, and 0
+routing, antenna and design-rule violations.
+
+Five of the six planted faults were caught in that run: the write-driver
+polarity (pattern_typical), the RD polarity (wl_underdrive), the address
+clear in a write (reset_in_write), the lost clear of the access flop
+(logic_bench, 1324 failures) and the clamp four times too wide against
+the model's underdrive (204.6 to 263.9 mV at tt, ss and ff). The same
+wide clamp against wl_underdrive was not counted as caught: its
+word-line deck at fs and 1.08 V stopped with "timestep too small" on the
+CLK input buffer 0.78 ns into the run, so that row gave no value there.
+The word-line deck now runs with vntol at a tenth of its default, which
+took that deck through (220 mV of underdrive, outside the window). With
+that setting, `signoff sim signoff/sram16x16.toml wl_level` met every
+word-line row at all ten corners and supplies, with the same figures but
+for the write droop at ss and 1.08 V (6.74 mV against 6.98 mV), and the
+same run on a copy with the wide clamp missed wl_underdrive at all 20
+values (168 to 295 mV).
 
 ## 3. Use
 
@@ -140,11 +183,15 @@ Longer runs stay outside CI, and their results are kept in doc/:
 | `make wm300`     | the write margin at sf with 300 samples, with its record written into doc/ |
 | `make tables`    | the gm/ID and delay tables in sizing/ |
 | `make yield`     | the worst-case distance and array yield of every margin row, from the last sign-off run |
+| `make flow`      | sram_ctrl through the kit's OpenROAD flow into build/flow, timed at the slow and fast corners |
+| `make datasheet RUN="..."` | the datasheet's tables in doc/tables/, from the last sign-off run, which RUN names |
+| `make curves`    | the datasheet's curves in doc/, partly rerun and partly read from the last sign-off run; needs matplotlib from PyPI, which CI does not install |
 
 CI runs `.ci/run`, which installs make and patch from Debian when they are
-missing and numpy, pytest and gdstk from PyPI, calls `make check`, prints
-the pending list and its own elapsed time, and fails unless every
-configuration's verdict is PASS or OPEN.
+missing and numpy, pytest and gdstk from PyPI, checks that ngspice, Yosys,
+Icarus Verilog, OpenROAD, KLayout and the OpenROAD flow under `FLOW_HOME`
+are there, calls `make check`, prints the pending list and its own elapsed
+time, and fails unless every configuration's verdict is PASS or OPEN.
 
 The project needs `signoff`, the sign-off command of this machine. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
@@ -157,10 +204,12 @@ that failed is on the pending list in signoff/pending, which CI prints.
 | spice/    | one block a file; array16x16.py, sram16x16.py type out the array and the top level |
 | layout/   | one gdstk script for each drawn block, the layer table, the own rule measurement and the PNG renderer |
 | rtl/      | sram_ctrl.sv, its Yosys script and the SPICE netlist writer |
-| benches/  | ngspice decks and command benches; the sram_ctrl testbench in benches/tb/ |
-| retain/   | product code: ageing rewrite, SNM, worst-case distance and yield, pattern sequence and measures |
+| model/    | sram16x16_model.sv, the real-number model of the macro |
+| flow/     | the OpenROAD flow of sram_ctrl: its configuration, constraints, script and per-corner timing |
+| benches/  | ngspice decks and command benches; the SystemVerilog testbenches in benches/tb/ |
+| retain/   | product code: ageing rewrite, SNM, worst-case distance and yield, pattern sequence and measures, model fits |
 | sizing/   | gm/ID and delay table generators with their tables |
 | signoff/  | sign-off configurations of the macro and of each drawn block, the locked limits and the pending list |
 | crossings/ | the configuration that adds the wire-capacitor crossings for `make crossings` |
 | tests/    | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/      | design review, design failures, range crossings, the 300-sample write margin and layout pictures |
+| doc/      | datasheet with its tables, curves and their scripts, design review, design failures, range crossings, the 300-sample write margin and layout pictures |
