@@ -98,10 +98,8 @@ IVT vtg 0 1u
 * ==================================================================
 
 * ngspice's own sparse solver: KLU stopped with "timestep too small" at
-* sf and 1.32 V, 3.3 ns into the run. vntol is a tenth of its default,
-* because with a clamp four times too wide the run stopped on the CLK
-* input buffer at fs and 1.08 V, 0.78 ns in, before any input moved.
-.option sparse method=gear reltol=1e-3 vntol=1e-7
+* sf and 1.32 V, 3.3 ns into the run
+.option sparse method=gear reltol=1e-3
 .tran 20p 90n 0 100p
 
 .control

@@ -301,12 +301,18 @@ came within 4.4 % of the transistors in the same run.
 ================================================
 
 In the CI run of commit 39561e4 the planted clamp four times too wide was
-not counted as caught, because the word-line deck at fs and 1.08 V
-stopped with "timestep too small" on the CLK input buffer 0.78 ns into
-the run, before any input had moved. The same deck went through with
-KLU, with reltol at 1e-4, with a 50 ps step ceiling, with the trapezoidal
-rule and with vntol at 1e-7, and stopped again with abstol at 1e-13 or
-gmin at 1e-13 (each run by ngspice on a copy of that deck). KLU had
-stopped the nominal deck at sf and 1.32 V before, so vntol was cut to
-1e-7, which doubles the deck's time to about two CPU minutes. The copy
-then read 220 mV of underdrive, outside the window.
+not counted as caught on wl_underdrive, because the word-line deck at fs
+and 1.08 V stopped with "timestep too small" on the CLK input buffer
+0.78 ns into the run, before any input had moved. The same deck went
+through with KLU, with reltol at 1e-4, with a 50 ps step ceiling, with
+the trapezoidal rule and with vntol at 1e-7, and stopped again with
+abstol at 1e-13 or gmin at 1e-13 (each run by ngspice on a copy of that
+deck). KLU had stopped the nominal deck at sf and 1.32 V before, so vntol
+was cut to 1e-7. With it, ``signoff sim signoff/sram16x16.toml
+wl_level`` met every word-line row at all ten corners and supplies, and
+the same run on a copy with the wide clamp missed wl_underdrive at all
+20 values (168 to 295 mV). On a copy with the RD-polarity fault, however,
+the deck at ss and 1.32 V was still running after 25 CPU minutes, where
+the default vntol had finished it in the CI run, so the change was taken
+back. The fault stays open in the pending list. It is caught on the
+model's underdrive row in the same CI run (204.6 to 263.9 mV).

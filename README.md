@@ -156,14 +156,11 @@ clear in a write (reset_in_write), the lost clear of the access flop
 the model's underdrive (204.6 to 263.9 mV at tt, ss and ff). The same
 wide clamp against wl_underdrive was not counted as caught: its
 word-line deck at fs and 1.08 V stopped with "timestep too small" on the
-CLK input buffer 0.78 ns into the run, so that row gave no value there.
-The word-line deck now runs with vntol at a tenth of its default, which
-took that deck through (220 mV of underdrive, outside the window). With
-that setting, `signoff sim signoff/sram16x16.toml wl_level` met every
-word-line row at all ten corners and supplies, with the same figures but
-for the write droop at ss and 1.08 V (6.74 mV against 6.98 mV), and the
-same run on a copy with the wide clamp missed wl_underdrive at all 20
-values (168 to 295 mV).
+CLK input buffer 0.78 ns into the run, so that row gave no value there,
+and the run ended SIGNOFF FAIL on its faults check. That fault is now
+listed as open in signoff/pending, with its reason. A tighter vntol took the deck through but slowed the RD-polarity fault's
+deck past 25 CPU minutes, and was taken back (sram16x16 design failures,
+section 26).
 
 ## 3. Use
 
