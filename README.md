@@ -159,7 +159,7 @@ word-line deck at fs and 1.08 V stopped with "timestep too small" on the
 CLK input buffer 0.78 ns into the run, so that row gave no value there,
 and the run ended SIGNOFF FAIL on its faults check. That fault is now
 listed as open in signoff/pending, with its reason. A tighter vntol took the deck through but slowed the RD-polarity fault's
-deck past 25 CPU minutes, and was taken back (sram16x16 design failures,
+deck past 24 CPU minutes, and was taken back (sram16x16 design failures,
 section 26).
 
 ## 3. Use
