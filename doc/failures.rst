@@ -312,7 +312,7 @@ was cut to 1e-7. With it, ``signoff sim signoff/sram16x16.toml
 wl_level`` met every word-line row at all ten corners and supplies, and
 the same run on a copy with the wide clamp missed wl_underdrive at all
 20 values (168 to 295 mV). On a copy with the RD-polarity fault, however,
-the deck at ss and 1.32 V was still running after 24 CPU minutes (it was then stopped), where
-the default vntol had finished it in the CI run, so the change was taken
-back. The fault stays open in the pending list. It is caught on the
+the deck at ss and 1.32 V was still running after 24 CPU minutes, when it
+was stopped, where the default vntol had finished it in the CI run, so
+the change was taken back. The fault stays open in the pending list. It is caught on the
 model's underdrive row in the same CI run (204.6 to 263.9 mV).
