@@ -2,27 +2,46 @@
 # Makefile   build, demo, check and tables of sram16x16
 # ------------------------------------------------------------------
 
-PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/sram16x16.toml
 export TMPDIR ?= /tmp
 
+# ==================================================================
+# Python packages
+# ==================================================================
+# numpy, gdstk and pytest go into a virtual environment under build/, so
+# that neither root nor a HOME is needed. It comes first on PATH, because
+# signoff starts the command benches as python3.
+
+VENV     := $(CURDIR)/build/venv
+PACKAGES := numpy gdstk pytest
+PYTHON   := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+$(VENV)/installed:
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir $(PACKAGES)
+	touch $@
+
+venv: $(VENV)/installed
+
 NETLISTS := build/rtl/sram_ctrl.sp build/spice/bitcell_aged.sp
 
-.PHONY: all build netlists layouts demo check test rules signoff blocks yield \
+.PHONY: all venv build netlists layouts demo check test rules signoff blocks yield \
         flow crossings wm300 tables curves datasheet clean
 
 all: build
 
-build: netlists $(NETLISTS) layouts
+build: venv netlists $(NETLISTS) layouts
 
 # typed-out netlists, committed beside their scripts
 netlists: spice/array16x16.sp spice/sram16x16.sp
 
-spice/array16x16.sp: spice/array16x16.py
+spice/array16x16.sp: spice/array16x16.py | $(VENV)/installed
 	$(PYTHON) $<
 
-spice/sram16x16.sp: spice/sram16x16.py
+spice/sram16x16.sp: spice/sram16x16.py | $(VENV)/installed
 	$(PYTHON) $<
 
 # control logic in kit cells
@@ -30,11 +49,11 @@ build/rtl/sram_ctrl.json: rtl/sram_ctrl.sv rtl/synth.tcl
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
 
-build/rtl/sram_ctrl.sp: build/rtl/sram_ctrl.json rtl/spice_netlist.py
+build/rtl/sram_ctrl.sp: build/rtl/sram_ctrl.json rtl/spice_netlist.py | $(VENV)/installed
 	$(PYTHON) rtl/spice_netlist.py $< $@
 
 # aged view of the cell for the cell benches
-build/spice/bitcell_aged.sp: spice/bitcell.sp retain/ageing.py
+build/spice/bitcell_aged.sp: spice/bitcell.sp retain/ageing.py | $(VENV)/installed
 	mkdir -p build/spice
 	$(PYTHON) -m retain.ageing cell $< $@ --side q --name bitcell_aged --param aged
 
@@ -44,7 +63,7 @@ LAYOUTS := $(BLOCKS:%=build/layout/%.gds)
 
 layouts: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.py $(wildcard layout/*.py)
+build/layout/%.gds: layout/%.py $(wildcard layout/*.py) | $(VENV)/installed
 	$(PYTHON) $<
 
 demo: build
@@ -63,7 +82,7 @@ blocks: build
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
-yield:
+yield: venv
 	$(PYTHON) -m retain.yield_report build/signoff/sram16x16/spec/values.csv
 
 check: test rules blocks signoff yield
@@ -98,14 +117,14 @@ wm300: build
 	$(SIGNOFF) sim $(CONFIG) write_margin --corner sf --samples 300 --out build/wm300 2>&1 | tee build/wm300.log
 	$(PYTHON) doc/record_run.py "make wm300" build/wm300.log build/wm300 > doc/write_margin_300.rst
 
-tables:
+tables: venv
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
 
 # datasheet tables and curves from the last sign-off run; RUN names it
 RUN ?= $(error give the run, for example RUN="CI run of commit 0123abc")
 
-datasheet:
+datasheet: venv
 	$(PYTHON) doc/datasheet_tables.py "$(RUN)"
 
 # needs matplotlib, which CI does not install

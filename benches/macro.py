@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from retain import ageing  # noqa: E402
+from retain import ageing, pattern  # noqa: E402
 
 HIERARCHY = ["spice/array16x16.sp", "spice/row_decoder.sp", "spice/sram16x16.sp"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -70,6 +70,17 @@ def cell_node(instance, extracted, row, column, side):
     return f"{instance}.xr{row}c{column}_{side}" if extracted else f"{instance}.xr{row}c{column}.{side}"
 
 
+def cell_states(instance, extracted, words):
+    """.ic lines that hold every cell of the array at its row's word."""
+    lines = []
+    for row, word in enumerate(words):
+        for column in range(BITS):
+            high, low = pattern.held_sides(word, column)
+            lines.append(f".ic v({cell_node(instance, extracted, row, column, high)})={{vdd}} "
+                         f"v({cell_node(instance, extracted, row, column, low)})=0")
+    return lines
+
+
 def kit_cells(wanted, defined):
     """The bench's own kit cells, taken from the kit's file unless the netlist has them."""
     if not KIT_CELLS.is_file():
@@ -100,6 +111,37 @@ def netlist(cells, aged=0.0, shift=0.025, hierarchy=HIERARCHY, kit=BENCH_CELLS):
         text = ageing.age_netlist(text, shift=shift * aged)
     return text + "\n" + kit_cells(kit, subcircuits(text)) + "\n"
 
+
+# ==================================================================
+# Start current
+# ==================================================================
+
+# A cell left between its states draws about 3 uA, so a run above this at
+# t = 0 did not start from a set array and its figures are void.
+START_LIMIT  = 5e-6
+START_WINDOW = 10e-12
+
+
+def start_current(time, current, window=START_WINDOW):
+    """Largest supply current, either sign, over the first picoseconds of a run."""
+    inside = [abs(value) for moment, value in zip(time, current) if moment <= time[0] + window]
+    if not inside:
+        raise BenchError("the waveform holds no point at its start")
+    return max(inside)
+
+
+def check_start_current(time, current, limit=START_LIMIT, window=START_WINDOW):
+    """The start current; raises when it is above limit, since such a run is void."""
+    drawn = start_current(time, current, window)
+    if drawn > limit:
+        raise BenchError(f"void run: the supply drew {drawn * 1e6:.4g} uA at t = 0, above "
+                         f"{limit * 1e6:.4g} uA, so the cells did not start in a set state")
+    return drawn
+
+
+# ==================================================================
+# Runs
+# ==================================================================
 
 def simulate(folder, name, text, waveform="wave.txt", retry=None, before_retry=None):
     """Runs one deck; returns its CPU seconds, or raises on any sign of a failed run.

@@ -53,6 +53,11 @@ def deck(header, cells_path, cycles, vdd, maximum_step=MAXIMUM_STEP, options=mac
     # each output drives a kit inverter
     lines += [f"XL{bit} load{bit} q{bit} vio 0 sg13g2_inv_1" for bit in range(BITS)]
 
+    # array state at t = 0
+    text = Path(cells_path).read_text()
+    extracted = macro.is_extracted(macro.subcircuit(text, "array16x16"))
+    lines += [""] + macro.cell_states("xdut.xarr", extracted, pattern.start_words(pattern.first_writes(cycles)))
+
     saved = ["v(clk)"] + [f"v(q{bit})" for bit in range(BITS)] + ["v(xdut.sae)", "i(vdd)"]
     saved += [f"v(xdut.wl{row})" for row in range(ROWS)]
     saved += [f"v(xdut.bl{bit})" for bit in range(BITS)] + [f"v(xdut.blb{bit})" for bit in range(BITS)]
@@ -81,6 +86,7 @@ def run():
                          retry=deck(told["header"], cells_path, cycles, vdd, RETRY_STEP, macro.RETRY_OPTIONS))
 
     wave = pattern.read_wrdata(folder / "wave.txt")
+    macro.check_start_current(wave["time"], wave["i(vdd)"])
     result = pattern.score(wave, cycles, vdd=vdd)
     start, stop = pattern.standby_window(cycles)
     standby = -pattern.mean_current(wave, "i(vdd)", start, stop)

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+
 ROWS          = 16
 BITS          = 16
 ADDRESS_BITS  = 4
@@ -70,6 +71,31 @@ def sequence(idle: int = IDLE_CYCLES) -> list[Cycle]:
 
     cycles += [Cycle("idle") for _ in range(idle)]
     return cycles
+
+
+def first_writes(cycles: list[Cycle]) -> dict[int, int]:
+    """First word that the sequence writes into each row it writes."""
+    first: dict[int, int] = {}
+    for cycle in cycles:
+        if cycle.kind == "write":
+            first.setdefault(cycle.address, cycle.word)
+    return first
+
+
+def start_words(first: dict[int, int], rows: int = ROWS) -> list[int]:
+    """Word that each row holds at t = 0.
+
+    A row that the deck writes starts in the complement of its first
+    written word, so that every first write flips every bit and a write that
+    does nothing reads wrong. Any other row starts in the checkerboard that
+    the ageing of the netlist assumes.
+    """
+    return [first[row] ^ WORD_MASK if row in first else checkerboard_word(row) for row in range(rows)]
+
+
+def held_sides(word: int, column: int) -> tuple[str, str]:
+    """Storage nodes of one cell, high side first, for the bit it holds."""
+    return ("q", "qb") if (word >> column) & 1 else ("qb", "q")
 
 
 # ==================================================================

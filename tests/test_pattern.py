@@ -466,3 +466,32 @@ def test_read_level_of_a_truncated_waveform_fails():
     wave = {name: values[cut] for name, values in wave.items()}
     with pytest.raises(ValueError):
         pattern.read_level(wave, cycles)
+
+
+# ==================================================================
+# Start state
+# ==================================================================
+
+def test_start_words_of_the_pattern():
+    words = pattern.start_words(pattern.first_writes(sequence()))
+    assert words == [pattern.checkerboard_word(row) ^ MASK for row in range(16)]
+    assert words[0] == 0x5555 and words[1] == 0xAAAA
+
+
+def test_start_words_flip_every_first_write():
+    cycles = sequence()
+    words = pattern.start_words(pattern.first_writes(cycles))
+    first = {}
+    for cycle in cycles:
+        if cycle.kind == "write":
+            first.setdefault(cycle.address, cycle.word)
+    assert all(words[row] ^ word == MASK for row, word in first.items())
+
+
+def test_row_read_but_never_written_starts_in_the_checkerboard():
+    cycles = [Cycle("reset", None, 0), Cycle("write", 3, 0x1234), Cycle("write", 3, 0xFFFF),
+              Cycle("read", 3, 0xFFFF), Cycle("read", 5, 0x5555)]
+    words = pattern.start_words(pattern.first_writes(cycles))
+    assert words[3] == 0x1234 ^ MASK
+    assert words[5] == pattern.checkerboard_word(5) == 0x5555
+    assert words[6] == 0xAAAA
