@@ -28,9 +28,6 @@ venv: $(VENV)/installed
 
 NETLISTS := build/rtl/sram_ctrl.sp build/spice/bitcell_aged.sp
 
-.PHONY: all venv build netlists layouts demo check test rules signoff blocks yield \
-        flow crossings wm300 tables curves datasheet clean
-
 all: build
 
 build: venv netlists $(NETLISTS) layouts
@@ -75,9 +72,13 @@ test: build
 rules: layouts
 	$(PYTHON) layout/rules.py $(LAYOUTS)
 
-# each drawn block alone, then the macro on their extractions
-blocks: build
-	for block in $(BLOCKS); do $(SIGNOFF) run signoff/$$block.toml || exit 1; done
+# each drawn block alone; the macro extracts them again for its own benches
+BLOCK_RUNS := $(BLOCKS:%=block-%)
+
+blocks: $(BLOCK_RUNS)
+
+$(BLOCK_RUNS): block-%: build
+	$(SIGNOFF) run signoff/$*.toml
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
@@ -85,7 +86,18 @@ signoff: build
 yield: venv
 	$(PYTHON) -m retain.yield_report build/signoff/sram16x16/spec/values.csv
 
-check: test rules blocks signoff yield
+# The tests, the rule measurement and the block runs do not wait for the
+# macro, whose benches keep the cores busy for most of the run. They run
+# beside it at a lower priority, and each one's output is kept together.
+SIDE_JOBS := test rules $(BLOCK_RUNS)
+
+check: build
+	$(MAKE) --no-print-directory -j $(words signoff $(SIDE_JOBS)) --output-sync=target \
+	    signoff $(SIDE_JOBS:%=nice-%)
+	$(MAKE) --no-print-directory yield
+
+$(SIDE_JOBS:%=nice-%): nice-%:
+	nice -n 10 $(MAKE) --no-print-directory $*
 
 # control logic through the kit's OpenROAD flow
 flow:
@@ -133,3 +145,6 @@ curves: build
 
 clean:
 	rm -rf build
+
+.PHONY: all venv build netlists layouts demo check test rules signoff blocks $(BLOCK_RUNS) yield \
+        $(SIDE_JOBS:%=nice-%) flow crossings wm300 tables curves datasheet clean

@@ -637,6 +637,7 @@ def run():
                    retry=pattern_bench.deck(told["header"], cells_path, SEQUENCE, vdd,
                                             pattern_bench.RETRY_STEP, macro.RETRY_OPTIONS))
     wave = pattern.read_wrdata(folder / "wave.txt")
+    macro.check_start_current(wave["time"], wave["i(vdd)"])
     transistor = pattern.score(wave, SEQUENCE, vdd=vdd)
     transistor_underdrive = (vdd - pattern.read_level(wave, SEQUENCE)) * 1000
     transistor_split = pattern.sense_split(wave, SEQUENCE, vdd=vdd) * 1000

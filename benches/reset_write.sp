@@ -21,9 +21,10 @@
 .param vdd=1.2
 
 * Gear integration: the trapezoidal rule stopped on the CLK buffer at 5 ns.
-* ngspice's own sparse solver, because KLU once stopped after a write
-* where it went on. On this short deck it costs no more than KLU.
-.option sparse method=gear reltol=1e-3
+* KLU with 1 Tohm from every node to ground, as in the word-line deck:
+* on the extracted array ngspice's own sparse solver fell back to true
+* gmin stepping for the operating point and took minutes over it.
+.option klu method=gear reltol=1e-3 rshunt=1e12
 
 * supplies: the stimulus buffers and loads have their own
 VDD vdd 0 {vdd}
@@ -200,36 +201,44 @@ XL15 load15 q15 vio 0 sg13g2_inv_1
 
 .tran 20p 70n 0 200p
 
-* a supply current above 5 uA at t = 0 means a cell or latch that was not
-* set, and the run is void
+* The measures stay inside the control block: with .meas cards beside it,
+* ngspice in batch mode ran the whole transient twice.
 .control
 run
+
+* a supply current above 5 uA at t = 0 means a cell or latch that was not
+* set, and the run is void
 let start_ua = -i(vdd)[0] * 1e6
 if start_ua > 5
   echo "void: $&start_ua uA from VDD at t = 0"
   quit 1
 end
-.endc
 
-.meas tran q0_read find v(q0) at=69.8n
-.meas tran q1_read find v(q1) at=69.8n
-.meas tran q2_read find v(q2) at=69.8n
-.meas tran q3_read find v(q3) at=69.8n
-.meas tran q4_read find v(q4) at=69.8n
-.meas tran q5_read find v(q5) at=69.8n
-.meas tran q6_read find v(q6) at=69.8n
-.meas tran q7_read find v(q7) at=69.8n
-.meas tran q8_read find v(q8) at=69.8n
-.meas tran q9_read find v(q9) at=69.8n
-.meas tran q10_read find v(q10) at=69.8n
-.meas tran q11_read find v(q11) at=69.8n
-.meas tran q12_read find v(q12) at=69.8n
-.meas tran q13_read find v(q13) at=69.8n
-.meas tran q14_read find v(q14) at=69.8n
-.meas tran q15_read find v(q15) at=69.8n
+* row 0 read back after the reset
+meas tran q0_read find v(q0) at=69.8n
+meas tran q1_read find v(q1) at=69.8n
+meas tran q2_read find v(q2) at=69.8n
+meas tran q3_read find v(q3) at=69.8n
+meas tran q4_read find v(q4) at=69.8n
+meas tran q5_read find v(q5) at=69.8n
+meas tran q6_read find v(q6) at=69.8n
+meas tran q7_read find v(q7) at=69.8n
+meas tran q8_read find v(q8) at=69.8n
+meas tran q9_read find v(q9) at=69.8n
+meas tran q10_read find v(q10) at=69.8n
+meas tran q11_read find v(q11) at=69.8n
+meas tran q12_read find v(q12) at=69.8n
+meas tran q13_read find v(q13) at=69.8n
+meas tran q14_read find v(q14) at=69.8n
+meas tran q15_read find v(q15) at=69.8n
 
 * bits of row 0 that no longer read 0xAAAA
-.meas tran errors param='(q0_read > vdd/2 ? 1 : 0) + (q1_read > vdd/2 ? 0 : 1) + (q2_read > vdd/2 ? 1 : 0) + (q3_read > vdd/2 ? 0 : 1) + (q4_read > vdd/2 ? 1 : 0) + (q5_read > vdd/2 ? 0 : 1) + (q6_read > vdd/2 ? 1 : 0) + (q7_read > vdd/2 ? 0 : 1)
-+ + (q8_read > vdd/2 ? 1 : 0) + (q9_read > vdd/2 ? 0 : 1) + (q10_read > vdd/2 ? 1 : 0) + (q11_read > vdd/2 ? 0 : 1) + (q12_read > vdd/2 ? 1 : 0) + (q13_read > vdd/2 ? 0 : 1) + (q14_read > vdd/2 ? 1 : 0) + (q15_read > vdd/2 ? 0 : 1)'
+let half = v(vdd)[0] / 2
+let errors = (q0_read gt half) + (q1_read lt half) + (q2_read gt half) + (q3_read lt half)
+let errors = errors + (q4_read gt half) + (q5_read lt half) + (q6_read gt half) + (q7_read lt half)
+let errors = errors + (q8_read gt half) + (q9_read lt half) + (q10_read gt half) + (q11_read lt half)
+let errors = errors + (q12_read gt half) + (q13_read lt half) + (q14_read gt half) + (q15_read lt half)
+echo "errors = $&errors"
+.endc
 
 .end

@@ -186,9 +186,11 @@ IVT vtg 0 1u
 * Measures
 * ==================================================================
 
-* ngspice's own sparse solver: KLU stopped with "timestep too small" at
-* sf and 1.32 V, 3.3 ns into the run
-.option sparse method=gear reltol=1e-3
+* KLU took 144 s where ngspice's own sparse solver took 256 s at tt, with
+* the same figures. 1 Tohm from every node to ground, about 1 pA a node,
+* guards against the stop that KLU met at sf and 1.32 V before the cells
+* were set.
+.option klu method=gear reltol=1e-3 rshunt=1e12
 .tran 20p 90n 0 100p
 
 .control

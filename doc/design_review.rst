@@ -11,8 +11,11 @@ errors and mode changes; the budgets), worked concrete cases through the
 plan step by step. A second reading of the plan and the specification later
 added two cases (13 and 14). A review of the landed schematic macro,
 which read its netlists, benches and control logic and ran decks of its
-own, added findings 15 to 21. Every finding below was taken into the
-design, and none eases a limit of the specification.
+own, added findings 15 to 21. A review of the drawn core, with the
+array, the replica column and the sense amplifier extracted, added
+findings 22 to 27. Findings 1 to 21 and 25 were taken into the design;
+22, 23, 24, 26 and 27 are open and stay in the table until the read path
+is redesigned. No fix eases a limit of the specification.
 
 2. Findings
 ===========
@@ -252,3 +255,64 @@ the fix, and the bench, row or test that covers it now.
        of the sense amplifier's configuration), and the sense bench prints
        the offset beside the split.
      - row offset_sigma of the sense amplifier's configuration; sense rows
+   * - 22
+     - Every read is full swing, because the replica does not set the
+       split. The smallest split at SAE is 882 mV (ss, 1.08 V, 0 C), the
+       falling bitline is near ground 70 to 170 ps after SAE, and the word
+       line stays on 0.47 to 1.16 ns after SAE.
+     - high
+     - Open. The read path is to be designed as one budget: a short path
+       from the detector to SAE, so that the replica sets a split near the
+       sense amplifier's need, and the word line closing at SAE.
+     - open; split_mv of the pattern bench at every corner, sense rows,
+       read_energy
+   * - 23
+     - The read-energy row was held out of reach without a breakdown. At
+       tt the sense amplifiers take 2.35 of 4.36 pJ, the replica timing
+       0.80, the control 0.67 (0.34 of it in the data flops, clocked on
+       every read) and the precharge 0.35.
+     - high
+     - Open. A read-energy budget by block is to be set and met, with the
+       amplifier sized to the designed split, the data flops loaded only
+       in writes, and the bitline swing limited by finding 22.
+     - open; read_energy with a printed breakdown by block
+   * - 24
+     - The drawn sense amplifier is 11.03 um wide against a column pitch
+       of 4.26 um, so sixteen amplifiers cannot sit under their bitlines,
+       and their long strips add about 53 fJ a fire.
+     - medium
+     - Open. The amplifier is to be redrawn on the column pitch, matched
+       as its offset needs.
+     - open; drc, lvs and offset row of the sense amplifier's
+       configuration
+   * - 25
+     - The pattern, word-line and reset-in-write decks started every cell
+       at its metastable point (about 1 mA from VDD at t = 0), so the
+       word-line deck under the clamp-width fault stopped 0.78 ns into the
+       run on the CLK input buffer and the fault was not caught.
+     - high
+     - Every array cell is set by ``.ic`` in these decks, each row in the
+       complement of its first write, or in the checkerboard where the
+       deck never writes it. A run that draws more than 5 uA at t = 0 is
+       void and says so. WL_FIGURES
+     - clamp-width fault on wl_underdrive at every point; the start
+       current check in the pattern, model and plain decks; tests of the
+       start words
+   * - 26
+     - Reset does not clear Q while SAE is high after a read, because
+       RST_N does not reach the SAE latch, while the datasheet and the
+       model clear Q at once.
+     - medium
+     - Open. RST_N is to clear the SAE latch as a third input of the gate
+       that drives sae_b.
+     - open; a reset-in-read case beside reset_write
+   * - 27
+     - The sense bench's offset at ss is not the amplifier's offset. The
+       search reads the amplifier 2 ns after SAE at a common mode near
+       0.63 V, which no read has, and gives a mean of 68 to 88 mV against
+       an amplifier sigma of 11.0 mV at ss.
+     - medium
+     - Open. The offset is to be searched at the bitline levels that a
+       read has at SAE, and read when the data amplifier decides.
+     - open; sense rows at ss against the offset of the sense amplifier's
+       configuration

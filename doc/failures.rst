@@ -316,3 +316,32 @@ the deck at ss and 1.32 V was still running after 24 CPU minutes, when it
 was stopped, where the default vntol had finished it in the CI run, so
 the change was taken back. The fault stays open in the pending list. It is caught on the
 model's underdrive row in the same CI run (204.6 to 263.9 mV).
+
+27. Macro decks started between the cell states
+===============================================
+
+The pattern, word-line and reset-in-write decks gave no initial state to
+the array, so the operating point left every cell at q = qb (0.45 to
+0.51 V) with about 1 mA drawn from VDD at t = 0. The run then stopped
+with "timestep too small" on the CLK input buffer within the first
+nanoseconds at some corners, which is the stop of section 26, and
+the ss fresh pattern run had to be repeated with shunts. Every cell is
+now set by ``.ic``: each row in the complement of the first word the
+deck writes into it, so that a write that does nothing reads wrong, and
+a row the deck never writes in the checkerboard that the ageing assumes.
+A run that draws more than 5 uA from VDD at t = 0 is void and says so.
+With this, ``signoff sim signoff/sram16x16.toml wl_level`` on a copy with
+the wide clamp ran through at every point and read CLAMP_RANGE of
+underdrive, against BASE_RANGE on the design.
+
+28. Reset-in-write deck simulated twice
+=======================================
+
+The reset-in-write deck kept its ``.meas`` cards outside the control
+block, and with a control block that runs the transient, ngspice in
+batch mode simulated the whole deck twice (``signoff sim
+signoff/sram16x16.toml reset_write --corner tt``, two analyses in one
+log). On the extracted array ngspice's own sparse solver also failed
+dynamic gmin stepping and went on to true gmin stepping for minutes. The
+measures now sit in the control block, and the deck runs on KLU with
+1 Tohm shunts, as the word-line deck does.

@@ -164,13 +164,18 @@ section 26).
 
 ## 3. Use
 
-Two commands do all the set-up on a fresh machine with the tools of this
-kind (ngspice, Yosys, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`):
+Two commands do all the set-up on a fresh machine. Each one first makes a
+Python virtual environment in build/venv and installs numpy, gdstk and
+pytest into it from PyPI, so it needs neither root nor a HOME of its own.
+They need these tools installed already: Python 3 with its venv module,
+make, patch, ngspice, Yosys, Icarus Verilog, KLayout, OpenROAD with its
+flow under `FLOW_HOME`, `signoff`, and the IHP SG13G2 kit under
+`PDK_ROOT`.
 
 | command      | what it does |
 |--------------|--------------|
 | `make demo`  | builds the netlists and layouts and runs the pattern bench at the typical corner, printing its figures |
-| `make check` | builds everything, runs the tests and the own rule measurement, signs off each drawn block and then the macro, and prints the yield table |
+| `make check` | builds everything, signs off the macro while the tests, the own rule measurement and each drawn block's sign-off run beside it, and prints the yield table |
 
 Longer runs stay outside CI, and their results are kept in doc/:
 
@@ -184,10 +189,10 @@ Longer runs stay outside CI, and their results are kept in doc/:
 | `make datasheet RUN="..."` | the datasheet's tables in doc/tables/, from the last sign-off run, which RUN names |
 | `make curves`    | the datasheet's curves in doc/, partly rerun and partly read from the last sign-off run; needs matplotlib from PyPI, which CI does not install |
 
-CI runs `.ci/run`, which installs make and patch from Debian when they are
-missing and numpy, pytest and gdstk from PyPI, checks that ngspice, Yosys,
-Icarus Verilog, OpenROAD, KLayout and the OpenROAD flow under `FLOW_HOME`
-are there, calls `make check`, prints the pending list and its own elapsed
+CI runs `.ci/run`, which installs make, patch and Python's venv module
+from Debian when they are missing, checks that ngspice, Yosys, Icarus
+Verilog, OpenROAD, KLayout and the OpenROAD flow under `FLOW_HOME` are
+there, calls `make check`, prints the pending list and its own elapsed
 time, and fails unless every configuration's verdict is PASS or OPEN.
 
 The project needs `signoff`, the sign-off command of this machine. Only a
