@@ -80,8 +80,14 @@ blocks: $(BLOCK_RUNS)
 $(BLOCK_RUNS): block-%: build
 	$(SIGNOFF) run signoff/$*.toml
 
+# signoff gives each planted fault its cores divided by the number of
+# faults. Twice the machine's cores gives each of the six faults two, so
+# the word-line faults run their ten decks two at a time; the main runs
+# then share the cores two to one.
+SIGNOFF_CORES ?= $(shell echo $$(( 2 * $$(nproc) )))
+
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_CORES)
 
 yield: venv
 	$(PYTHON) -m retain.yield_report build/signoff/sram16x16/spec/values.csv

@@ -21,10 +21,10 @@
 .param vdd=1.2
 
 * Gear integration: the trapezoidal rule stopped on the CLK buffer at 5 ns.
-* KLU with 1 Tohm from every node to ground, as in the word-line deck:
-* on the extracted array ngspice's own sparse solver fell back to true
-* gmin stepping for the operating point and took minutes over it.
-.option klu method=gear reltol=1e-3 rshunt=1e12
+* KLU, as in the word-line deck: on the extracted array ngspice's own
+* sparse solver fell back to true gmin stepping for the operating point
+* and took minutes over it.
+.option klu method=gear reltol=1e-3
 
 * supplies: the stimulus buffers and loads have their own
 VDD vdd 0 {vdd}

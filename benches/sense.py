@@ -59,6 +59,16 @@ SEARCH_MV, STEPS = 250, 9
 RESOLVE, SLACK = 2.0e-9, 0.3e-9
 UNDECIDED, NEAR_MV = 0.3, 10.0
 
+# Solver. KLU gave the sparse solver's figures to 0.01 mV at every corner
+# with 12 to 18 % less CPU, and 58 % less at ss, where the sparse solver's
+# operating points fell back to source stepping. The 1 Tohm shunts
+# of the other macro benches are kept out: at ss they pulled the stack
+# nodes of the amplifiers and drivers off their leakage levels at t = 0
+# and moved the offset found by up to 20 mV. A run that stops on its time
+# step is repeated on the sparse solver, without shunts.
+OPTIONS       = ".option klu method=gear reltol=1e-3"
+RETRY_OPTIONS = ".option sparse method=gear reltol=1e-3"
+
 KIT = ["sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_dfrbpq_1", "sg13g2_nor2b_1", "sg13g2_and2_1", "sg13g2_or2_1"]
 FIGURES = ["sae", "split_read1", "split_read0", "common", "q_read1", "q_read0", "acc_clear_ns",
            "search_sae", "offset_found_mv"]
@@ -183,7 +193,7 @@ def stimulus(vdd):
 def front(title, header, cells_path, vdd, pins):
     """Supplies, inputs through kit buffers, and the mode and access flops as sram_ctrl maps them."""
     points = stimulus(vdd)
-    lines = [title, f'.include "{header}"', f'.include "{cells_path}"', macro.SPARSE_OPTIONS, ""]
+    lines = [title, f'.include "{header}"', f'.include "{cells_path}"', OPTIONS, ""]
     lines += ["VDD vdd 0 {vdd}", "VIO vio 0 {vdd}", ""]
 
     # inputs through kit buffers
@@ -397,9 +407,10 @@ def run():
     search = folder / "search.sp"
     search.write_text(search_deck(told["header"], cells_path, vdd, load_slice, extracted,
                                   schematic_replica, SCHEMATIC_WIRES["bitline"]))
-    cpu = macro.simulate(folder, "sense", read_deck(told["header"], cells_path, vdd, read_slice, extracted,
-                                                    schematic_replica),
-                         before_retry=lambda: search.write_text(macro.with_retry_options(search.read_text())))
+    read = read_deck(told["header"], cells_path, vdd, read_slice, extracted, schematic_replica)
+    cpu = macro.simulate(folder, "sense", read, retry=read.replace(OPTIONS, RETRY_OPTIONS),
+                         before_retry=lambda: search.write_text(search.read_text().replace(OPTIONS, RETRY_OPTIONS)),
+                         repeat="on the sparse solver")
 
     # the log of the run that went through, after a repeat if there was one
     log_path = next(path for path in (folder / "sense_retry.log", folder / "sense.log") if path.is_file())

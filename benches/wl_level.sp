@@ -187,10 +187,9 @@ IVT vtg 0 1u
 * ==================================================================
 
 * KLU took 144 s where ngspice's own sparse solver took 256 s at tt, with
-* the same figures. 1 Tohm from every node to ground, about 1 pA a node,
-* guards against the stop that KLU met at sf and 1.32 V before the cells
-* were set.
-.option klu method=gear reltol=1e-3 rshunt=1e12
+* the same figures. No shunts: 1 Tohm on every node moved the leakage-held
+* nodes of the sense bench by up to 42 mV at ss.
+.option klu method=gear reltol=1e-3
 .tran 20p 90n 0 100p
 
 .control

@@ -345,3 +345,19 @@ log). On the extracted array ngspice's own sparse solver also failed
 dynamic gmin stepping and went on to true gmin stepping for minutes. The
 measures now sit in the control block, and the deck runs on KLU with
 1 Tohm shunts, as the word-line deck does.
+
+29. Shunts moved the sense figures at ss
+========================================
+
+The sense bench was tried on KLU with 1 Tohm from every node to ground,
+the repeat that the macro benches used after a stop on the time step.
+With six samples at ss (``signoff sim signoff/sram16x16.toml sense
+--corner ss --samples 6``), the shunts moved the offset found in one
+sample from 63.0 to 43.5 mV and its read-0 margin from 818.1 to 775.8 mV,
+on KLU and on the sparse solver alike. They pull nodes that only leakage
+holds, such as the inner stack nodes of the amplifiers and of the write
+drivers, off their levels at t = 0, and at ss that leakage is near 1 pA.
+The sense, word-line and reset-in-write decks therefore run on KLU
+without shunts. A sense run that stops on its time step is repeated on
+the sparse solver, also without shunts. On KLU the same samples gave
+every figure within 0.01 mV of the sparse solver's at all five corners.
