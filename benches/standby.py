@@ -33,6 +33,13 @@ EDGE = 100e-12
 RESET_RELEASE, CLOCK_RISE, PINS_IDLE = 2e-9, 5e-9, 20e-9
 WINDOW = (40e-9, 60e-9)
 
+# Newton stalled in the idle tail on the noise node (NOI) inside one off
+# PMOS, XP14 of the RD flop, which has no DC path and next to no charge and
+# jumps by tens of uV from step to step. Each stalled step ran to ngspice's
+# 100 iterations before it was cut, so vntol is raised to 10 uV. That
+# loosens only nodes within 10 mV of ground, since reltol holds the rest.
+OPTIONS = macro.OPTIONS + " vntol=1e-5"
+
 
 def fail(message):
     print(f"standby: {message}", file=sys.stderr)
@@ -118,7 +125,7 @@ def deck(header, cells_path, nodes, vdd):
     points = stimulus(vdd)
     pins = ["CLK", "RST_N", "CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
     lines = [f"* standby at {os.environ.get('SIGNOFF_CORNER', '')}", f'.include "{header}"', f'.include "{cells_path}"',
-             macro.OPTIONS, ""]
+             OPTIONS, ""]
     lines += ["VDD vdd 0 {vdd}", "VIO vio 0 {vdd}", ""]
     for pin in pins:
         node = pin.lower()

@@ -361,3 +361,20 @@ The sense, word-line and reset-in-write decks therefore run on KLU
 without shunts. A sense run that stops on its time step is repeated on
 the sparse solver, also without shunts. On KLU the same samples gave
 every figure within 0.01 mV of the sparse solver's at all five corners.
+
+30. Standby deck crawled through its idle tail
+==============================================
+
+One sample of the standby bench took 157 CPU s at ff and 679 CPU s at
+tt, where the bench's 10-minute limit stopped it (``signoff sim
+signoff/sram16x16.toml standby --corner tt``). The time step was not
+small: the idle tail from 20 to 60 ns took about 27 Newton iterations a
+point against about 5 before it, and ngspice cut a 500 ps step to 62.5 ps
+again and again. With every unknown saved, one node moved where all others
+sat still: the induced-gate-noise node that the PSP model adds inside the
+off PMOS XP14 of the RD flop, which swung by tens of uV at ff and about
+1 mV at tt from step to step, above the 1 uV vntol. vntol was raised to
+10 uV in this bench alone. reltol already sets the tolerance above 10 mV,
+so only nodes near ground are loosened. The same runs then took 86 CPU s
+at ff and 345 CPU s at tt, with every block's current at ff unchanged to
+four digits and the tt total within 0.2 %.
