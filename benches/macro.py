@@ -26,9 +26,10 @@ OPTIONS        = ".option klu method=gear reltol=1e-3"
 SPARSE_OPTIONS = ".option sparse method=gear reltol=1e-3"
 
 # KLU still stopped on the CLK input buffer now and then (ss at 3.8 ns, tt
-# and 0.98 V at 211 ns). Both decks went through with 1 Tohm from every
-# node to ground, which adds about 1 pA a node, so a run that stops on its
-# time step is repeated once that way.
+# and 0.98 V at 211 ns, both before the cells were set). Both decks went
+# through with 1 Tohm from every node to ground, so a run that stops on its
+# time step is repeated once that way. The shunts move nodes that only
+# leakage holds, by tens of mV at ss, so such a repeat is reported.
 RETRY_OPTIONS        = OPTIONS + " rshunt=1e12"
 SPARSE_RETRY_OPTIONS = SPARSE_OPTIONS + " rshunt=1e12"
 

@@ -15,13 +15,24 @@ from retain import pattern  # noqa: E402
 
 SHIFT = 0.025
 
-# Time steps: 20 ps output step and a 200 ps ceiling keep the 100 ps input
-# edges and the sense-amplifier resolution resolved, while the long quiet
-# part of each cycle costs few points. Gear integration, because the
-# trapezoidal rule stopped on the CLK buffer at ss and 0 C. A run that
+# Time steps: 20 ps output step and a 500 ps ceiling. The local error sets
+# the step through the 100 ps input edges and the sense-amplifier
+# resolution, so the ceiling acts only in the quiet part of each cycle. A
+# 1 ns ceiling let the step outgrow the supply current's tail after a read,
+# which took 0.9 % off the read energy and 2.7 % off the standby current at
+# ss. Gear integration, because the trapezoidal rule stopped on the CLK
+# buffer at ss and 0 C, and it adds 5 % to the charge of a cycle. A run that
 # stops on its time step is repeated once with the shunts of
 # macro.RETRY_OPTIONS and a 150 ps ceiling.
-STEP, MAXIMUM_STEP, RETRY_STEP = "20p", "200p", "150p"
+STEP, MAXIMUM_STEP, RETRY_STEP = "20p", "500p", "150p"
+
+# Options of this bench alone. Plain Newton did not find the operating
+# point with the cells set by .ic at tt or ss, so noopiter starts with the
+# gmin stepping that finds it (the same state, 15 s sooner). abstol and vntol a hundred times
+# looser save about 4 % of the Newton iterations. chgtol and trtol are left
+# alone: a looser chgtol stopped on the CLK buffer, and trtol=14 added 5 %
+# to the charge of a cycle.
+OPTIONS = macro.OPTIONS + " noopiter abstol=1e-10 vntol=1e-4"
 
 
 def fail(message):
@@ -33,7 +44,7 @@ def fail(message):
 # Deck
 # ==================================================================
 
-def deck(header, cells_path, cycles, vdd, maximum_step=MAXIMUM_STEP, options=macro.OPTIONS):
+def deck(header, cells_path, cycles, vdd, maximum_step=MAXIMUM_STEP, options=OPTIONS):
     points = pattern.stimulus(cycles, vdd=vdd)
     pins = ["CLK", "RST_N", "CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
     lines = [f"* pattern at {os.environ.get('SIGNOFF_CORNER', '')}", f'.include "{header}"', f'.include "{cells_path}"', options, ""]
@@ -62,7 +73,7 @@ def deck(header, cells_path, cycles, vdd, maximum_step=MAXIMUM_STEP, options=mac
     saved += [f"v(xdut.wl{row})" for row in range(ROWS)]
     saved += [f"v(xdut.bl{bit})" for bit in range(BITS)] + [f"v(xdut.blb{bit})" for bit in range(BITS)]
     lines += ["", ".save " + " ".join(saved), f".tran {STEP} {pattern.stop_time(cycles):.6g} 0 {maximum_step}", ""]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata wave.txt " + " ".join(saved), ".endc", ".end", ""]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all", "wrdata wave.txt " + " ".join(saved), ".endc", ".end", ""]
     return "\n".join(lines)
 
 

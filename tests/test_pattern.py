@@ -2,6 +2,10 @@
 # tests/test_pattern.py   pattern sequence, stimulus and measures
 # ------------------------------------------------------------------
 
+import importlib.util
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -495,3 +499,50 @@ def test_row_read_but_never_written_starts_in_the_checkerboard():
     assert words[3] == 0x1234 ^ MASK
     assert words[5] == pattern.checkerboard_word(5) == 0x5555
     assert words[6] == 0xAAAA
+
+
+# ==================================================================
+# Bench deck
+# ==================================================================
+
+def bench_module():
+    root = Path(__file__).resolve().parents[1]
+    if str(root / "benches") not in sys.path:
+        sys.path.insert(0, str(root / "benches"))
+    spec = importlib.util.spec_from_file_location("pattern_bench", root / "benches/pattern.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bench_deck(tmp_path, **settings):
+    bench = bench_module()
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt array16x16 a b\nCw1 a b 1f\n.ends\n")
+    return bench, bench.deck(tmp_path / "header.spice", cells, sequence(), 1.2, **settings)
+
+
+def test_deck_keeps_the_macro_solver_and_its_own_options(tmp_path):
+    bench, text = bench_deck(tmp_path)
+    lines = text.splitlines()
+    assert bench.OPTIONS.startswith(bench.macro.OPTIONS)
+    assert bench.OPTIONS in lines
+    assert f".tran {bench.STEP} {stop_time(sequence()):.6g} 0 {bench.MAXIMUM_STEP}" in lines
+    assert lines.index("run") < lines.index("rusage all") < lines.index(next(line for line in lines if line.startswith("wrdata")))
+
+
+def test_shunts_only_in_the_repeated_run(tmp_path):
+    bench, text = bench_deck(tmp_path)
+    assert "rshunt" not in text
+    _, again = bench_deck(tmp_path, maximum_step=bench.RETRY_STEP, options=bench.macro.RETRY_OPTIONS)
+    assert "rshunt=1e12" in again and f" 0 {bench.RETRY_STEP}" in again
+
+
+def test_deck_saves_every_vector_the_scoring_reads(tmp_path):
+    _, text = bench_deck(tmp_path)
+    saved = set(next(line for line in text.splitlines() if line.startswith(".save")).split()[1:])
+    wanted = {"v(clk)", "v(xdut.sae)", "i(vdd)"}
+    wanted |= {f"v(q{bit})" for bit in range(16)}
+    wanted |= {f"v(xdut.bl{bit})" for bit in range(16)} | {f"v(xdut.blb{bit})" for bit in range(16)}
+    wanted |= {f"v(xdut.wl{row})" for row in range(16)}
+    assert saved == wanted
