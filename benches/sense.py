@@ -61,13 +61,15 @@ UNDECIDED, NEAR_MV = 0.3, 10.0
 
 # Solver. KLU gave the sparse solver's figures to 0.01 mV at every corner
 # with 12 to 18 % less CPU, and 58 % less at ss, where the sparse solver's
-# operating points fell back to source stepping. The 1 Tohm shunts
-# of the other macro benches are kept out: at ss they pulled the stack
-# nodes of the amplifiers and drivers off their leakage levels at t = 0
-# and moved the offset found by up to 20 mV. A run that stops on its time
-# step is repeated on the sparse solver, without shunts.
+# operating points fell back to source stepping. The 1 Tohm shunts are
+# kept out of the first run: at ss they pulled the stack nodes of the
+# amplifiers and drivers off their leakage levels at t = 0 and moved the
+# offset found by up to 20 mV. Sample 15 at sf still stops on the CLK
+# input buffer 2.41 ns into the read, on KLU and on the sparse solver
+# alike, and goes through only with the shunts, so a run that stops is
+# repeated with them and says so.
 OPTIONS       = ".option klu method=gear reltol=1e-3"
-RETRY_OPTIONS = ".option sparse method=gear reltol=1e-3"
+RETRY_OPTIONS = OPTIONS + " rshunt=1e12"
 
 KIT = ["sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_dfrbpq_1", "sg13g2_nor2b_1", "sg13g2_and2_1", "sg13g2_or2_1"]
 FIGURES = ["sae", "split_read1", "split_read0", "common", "q_read1", "q_read0", "acc_clear_ns",
@@ -410,7 +412,7 @@ def run():
     read = read_deck(told["header"], cells_path, vdd, read_slice, extracted, schematic_replica)
     cpu = macro.simulate(folder, "sense", read, retry=read.replace(OPTIONS, RETRY_OPTIONS),
                          before_retry=lambda: search.write_text(search.read_text().replace(OPTIONS, RETRY_OPTIONS)),
-                         repeat="on the sparse solver")
+                         repeat="with shunts on every node")
 
     # the log of the run that went through, after a repeat if there was one
     log_path = next(path for path in (folder / "sense_retry.log", folder / "sense.log") if path.is_file())

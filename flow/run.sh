@@ -34,7 +34,11 @@ mkdir -p "$work/orfs"
 # Flow to the end
 # ==================================================================
 
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$work/orfs" \
+# The flow's make must not join an outer make's jobs: under make check -j
+# it took MAKEFLAGS from the parent and stopped at once with "No rule to
+# make target 2_1_floorplan.sdc".
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$work/orfs" \
     NUM_CORES="${NUM_CORES:-2}" finish > "$work/flow.log" 2>&1 \
     || { tail -n 30 "$work/flow.log" >&2; echo "run.sh: the flow failed, see $work/flow.log" >&2; exit 1; }
 
