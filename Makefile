@@ -6,6 +6,13 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/sram16x16.toml
 export TMPDIR ?= /tmp
 
+# Magic, which signoff runs to extract the drawn blocks, crashes where HOME
+# is unset, so a user without one gets a folder under build/.
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+$(shell mkdir -p $(HOME))
+endif
+
 # ==================================================================
 # Python packages
 # ==================================================================

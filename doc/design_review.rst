@@ -294,7 +294,9 @@ the fix, and the bench, row or test that covers it now.
      - Every array cell is set by ``.ic`` in these decks, each row in the
        complement of its first write, or in the checkerboard where the
        deck never writes it. A run that draws more than 5 uA at t = 0 is
-       void and says so. WL_FIGURES
+       void and says so. The clamp-width fault then read 168.3 to 295.0 mV
+       of underdrive at all ten points (``signoff sim`` of wl_level on a
+       copy with the fault).
      - clamp-width fault on wl_underdrive at every point; the start
        current check in the pattern, model and plain decks; tests of the
        start words

@@ -331,8 +331,9 @@ deck writes into it, so that a write that does nothing reads wrong, and
 a row the deck never writes in the checkerboard that the ageing assumes.
 A run that draws more than 5 uA from VDD at t = 0 is void and says so.
 With this, ``signoff sim signoff/sram16x16.toml wl_level`` on a copy with
-the wide clamp ran through at every point and read CLAMP_RANGE of
-underdrive, against BASE_RANGE on the design.
+the wide clamp ran through at all ten points and read 168.3 to 295.0 mV
+of underdrive, against 88.7 to 126.4 mV on the design in the same run
+without the fault.
 
 28. Reset-in-write deck simulated twice
 =======================================
@@ -358,9 +359,9 @@ on KLU and on the sparse solver alike. They pull nodes that only leakage
 holds, such as the inner stack nodes of the amplifiers and of the write
 drivers, off their levels at t = 0, and at ss that leakage is near 1 pA.
 The sense, word-line and reset-in-write decks therefore run on KLU
-without shunts. A sense run that stops on its time step is repeated on
-the sparse solver, also without shunts. On KLU the same samples gave
-every figure within 0.01 mV of the sparse solver's at all five corners.
+without shunts, and shunts are kept to the repeat of a run that stops
+(section 32). On KLU the same samples gave every figure within 0.01 mV
+of the sparse solver's at all five corners.
 
 30. Standby deck crawled through its idle tail
 ==============================================
@@ -378,3 +379,28 @@ off PMOS XP14 of the RD flop, which swung by tens of uV at ff and about
 so only nodes near ground are loosened. The same runs then took 86 CPU s
 at ff and 345 CPU s at tt, with every block's current at ff unchanged to
 four digits and the tt total within 0.2 %.
+
+31. Flow stopped under a parallel make check
+============================================
+
+Once ``make check`` ran the tests, the rule measurement and the block
+sign-offs beside the macro with ``make -j``, the logic flow bench failed at
+once in the CI run of commit 4bdcd82 with "No rule to make target
+2_1_floorplan.sdc". The flow's own make took MAKEFLAGS from the outer make
+and joined its jobs, which the flow's Makefile does not allow for.
+flow/run.sh now starts the flow's make without the outer make's flags.
+Under ``make -j 2 --output-sync=target`` the old script failed the same
+way and the new one routed and timed the logic.
+
+32. Sense sample stopped on both solvers
+========================================
+
+In the CI run of commit 4bdcd82, the sense bench's sample 15 at sf
+stopped with "timestep too small" on the CLK input buffer 2.41 ns into
+the read, first on KLU and then, at the same instant, on the sparse
+solver of its repeat, so the four sense rows had no value there. The
+same read went through with 1 Tohm shunts on every node (run by ngspice
+on a copy of that sample's deck), as it had in the CI run of commit
+39561e4. A sense run that stops is therefore repeated with the shunts and
+reports it, and that sample's figures carry the shunts' shift described
+in section 29.

@@ -120,12 +120,8 @@ node, as the bench does; the repeat gave a margin of 729.9 mV and the
 sense rows at sf had all 30 samples. The ss fresh pattern run stopped the
 same way on its CLK input and its repeat read 0 bits wrong.
 
-One extracted pattern run took 16 to 19 CPU minutes in the run of
-d4a95a8 with every core busy (947 to 1121 s, the most at ss fresh with
-its repeat), so the pattern bench has a time-out of 40 minutes. The
-whole CI run of 39561e4 took 6698 s (111.6 minutes) on 8 cores, against
-5864 s for d4a95a8 before the model, logic and flow benches and their
-three faults were added.
+The whole CI run of 39561e4 took 6698 s (111.6 minutes) on 8 cores.
+Section 2.2 gives the run time of the last CI run.
 
 ### 2.1 Model, logic and faults
 
@@ -149,18 +145,82 @@ derate, routed) gave a setup slack of 0.041 ns at slow and 0.284 ns at
 fast, a hold slack of 0.277 ns at slow and 0.113 ns at fast, and 0
 routing, antenna and design-rule violations.
 
-Five of the six planted faults were caught in that run: the write-driver
-polarity (pattern_typical), the RD polarity (wl_underdrive), the address
-clear in a write (reset_in_write), the lost clear of the access flop
-(logic_bench, 1324 failures) and the clamp four times too wide against
-the model's underdrive (204.6 to 263.9 mV at tt, ss and ff). The same
-wide clamp against wl_underdrive was not counted as caught: its
-word-line deck at fs and 1.08 V stopped with "timestep too small" on the
-CLK input buffer 0.78 ns into the run, so that row gave no value there,
-and the run ended SIGNOFF FAIL on its faults check. That fault is now
-listed as open in signoff/pending, with its reason. A tighter vntol took the deck through but slowed the RD-polarity fault's
-deck past 24 CPU minutes, and was taken back (sram16x16 design failures,
-section 26).
+All six planted faults were caught in the CI run of commit b42c449, each
+on the shortest bench that catches it, since a fault reruns its row at
+every point of that row:
+
+| fault | row | what it gave |
+|-------|-----|--------------|
+| write driver takes DIN for its complement | reset_in_write | 16 bits of row 0 wrong, since the row starts in the complement of the word written |
+| RD registered inverted | rd_lead | no value at ff: WLEN rose fewer than three times in the four cycles of the word-line deck |
+| address flops cleared in a write | reset_in_write | 8 bits of row 0 wrong |
+| access flop's clear lost | logic_bench | 1324 failures |
+| clamp four times too wide | wl_underdrive | 168.3 to 295.0 mV at all 20 values, against 60 to 150 mV |
+| clamp four times too wide | model_underdrive | 204.6 to 263.9 mV at tt, ss and ff |
+
+The wide clamp was not caught on wl_underdrive before, because the
+word-line deck started every cell between its states and stopped on the
+CLK input buffer (sram16x16 design failures, sections 26 and 27). The
+pattern, word-line and reset-in-write decks now set every cell by `.ic`,
+and a run that draws more than 5 uA at t = 0 is void.
+
+### 2.2 Run time
+
+The whole CI run of commit b42c449 on a clean clone with an empty HOME
+took 3664 s (61.1 minutes) on 8 cores. That misses the 45 minutes aimed
+at, and the miss stays open in signoff/pending. `make check` runs the
+macro's sign-off with `-j 16`, so that each of the six faults gets two
+cores, while the tests, the rule measurement and the three block
+sign-offs run beside it at a lower priority. The macro's spec check took
+3062 s and its faults 594 s.
+
+The table was printed by `doc/run_profile.py` from that run's folder. A
+run's time is its CPU seconds where the bench prints them; the rows
+marked wall give the time from a run's start to the last line of its log,
+with 16 runs sharing the 8 cores, which is about twice the CPU time.
+
+| bench | runs | s a run | CPU minutes | longest run |
+|-------|------|---------|-------------|-------------|
+| pattern | 13 | 829 | 179.6 | 889 s, ss_aged_1 |
+| sense | 150 | 35 | 87.3 | 41 s, fs_sample_21 |
+| standby | 30 | 94 | 47.2 | 112 s, ff_sample_23 |
+| wl_level (wall) | 10 | 250 | 41.7 | 272 s, fs_vdd_1.32 |
+| write_margin (wall) | 300 | 4 | 21.8 | 7 s, ss_aged_0_sample_28 |
+| fault clamp_width (wl_level) (wall) | 10 | 112 | 18.7 | 117 s, tt_vdd_1.32 |
+| model | 3 | 301 | 15.1 | 312 s, tt |
+| fault clamp_width_model (model) | 3 | 294 | 14.7 | 305 s, ss |
+| wl_mismatch (wall) | 300 | 2 | 9.1 | 3 s, tt_vdd_1.08_sample_5 |
+| logic_bench (wall) | 1 | 282 | 4.7 | 282 s, tt |
+| fault rd_polarity (wl_level) (wall) | 2 | 103 | 3.4 | 110 s, ff_vdd_1.32 |
+| snm (wall) | 300 | 1 | 3.1 | 1 s, ss_aged_1_sample_2 |
+| reset_write (wall) | 1 | 140 | 2.3 | 140 s, tt |
+| fault access_clear (logic_bench) (wall) | 1 | 132 | 2.2 | 132 s, tt |
+| fault reset_address_clear (reset_write) (wall) | 1 | 126 | 2.1 | 126 s, tt |
+| fault write_driver_polarity (reset_write) (wall) | 1 | 124 | 2.1 | 124 s, tt |
+| logic_flow (wall) | 1 | 102 | 1.7 | 102 s, tt |
+| all | 1127 | | 456.9 | |
+
+The pattern runs set most of the time. A run takes about 32,000 Newton
+iterations at about 23 ms each, 88 % of it in the evaluation of the
+extracted macro's devices. A looser step control or integration method
+moved the read energy by up to 5 % and was not taken. Single runs on a
+shared machine gave these CPU times before and after the changes of
+this run:
+
+| run | before | after | change |
+|-----|--------|-------|--------|
+| pattern, tt fresh | 889 s | 776 s | step ceiling 200 to 500 ps, operating point straight by gmin stepping |
+| pattern, ss fresh | 942 s | 784 s | the same |
+| standby sample, ff nominal | 157 s | 86 to 92 s | vntol 1 to 10 uV (sram16x16 design failures, section 30) |
+| standby sample, tt nominal | 679 s, stopped by the 10-minute limit | 345 s | the same |
+| sense sample, mean of 5 corners | 44.8 s | 31.0 s | KLU in place of the sparse solver |
+| word-line deck, tt | 256 s | 144 s (wall) | the same |
+
+In that CI run one run was repeated with 1 Tohm shunts on every node
+after a stop on its time step: sense sample 15 at sf, which stops on its
+CLK input buffer 2.41 ns into the read on KLU and on the sparse solver
+alike (sram16x16 design failures, section 32). Its repeat gave a margin
+of 729.9 mV. No pattern, word-line or reset-in-write run was repeated.
 
 ## 3. Use
 
