@@ -237,6 +237,13 @@ flow under `FLOW_HOME`, `signoff`, and the IHP SG13G2 kit under
 | `make demo`  | builds the netlists and layouts and runs the pattern bench at the typical corner, printing its figures |
 | `make check` | builds everything, signs off the macro while the tests, the own rule measurement and each drawn block's sign-off run beside it, and prints the yield table |
 
+`make demo` runs five pattern points at the typical corner (fresh and
+aged, 0.98 V, and 85 C for the hot access row) and prints each run's
+figures and each row's verdict. It ends with an error from make while a
+row it prints is missed. Today that row is read_energy, which is open in
+signoff/pending. Where HOME is unset, make points it at build/home,
+because Magic, which extracts the drawn blocks, crashes without one.
+
 Longer runs stay outside CI, and their results are kept in doc/:
 
 | command          | what it does |
