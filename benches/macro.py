@@ -144,14 +144,12 @@ def check_start_current(time, current, limit=START_LIMIT, window=START_WINDOW):
 # Runs
 # ==================================================================
 
-def simulate(folder, name, text, waveform="wave.txt", retry=None, before_retry=None,
-             repeat="with shunts on every node"):
+def simulate(folder, name, text, waveform="wave.txt", retry=None, before_retry=None):
     """Runs one deck; returns its CPU seconds, or raises on any sign of a failed run.
 
     A run that stops with "timestep too small" is repeated once with the
     deck that retry gives, or with the shunts of with_retry_options;
-    before_retry can rewrite the files that the deck sources, and repeat
-    says how the repeat differs.
+    before_retry can rewrite the files that the deck sources.
     """
     try:
         return run_deck(folder, name, text, waveform)
@@ -163,7 +161,7 @@ def simulate(folder, name, text, waveform="wave.txt", retry=None, before_retry=N
             raise
         # signoff voids a run whose output carries ngspice's own message, so
         # the repeat is noted without it; the first log stays in the folder
-        print(f"{name}: repeated once {repeat}, first run in {name}.log", file=sys.stderr)
+        print(f"{name}: repeated once with shunts on every node, first run in {name}.log", file=sys.stderr)
         if before_retry:
             before_retry()
         (Path(folder) / waveform).unlink(missing_ok=True)

@@ -67,9 +67,7 @@ UNDECIDED, NEAR_MV = 0.3, 10.0
 # offset found by up to 20 mV. Sample 15 at sf still stops on the CLK
 # input buffer 2.41 ns into the read, on KLU and on the sparse solver
 # alike, and goes through only with the shunts, so a run that stops is
-# repeated with them and says so.
-OPTIONS       = ".option klu method=gear reltol=1e-3"
-RETRY_OPTIONS = OPTIONS + " rshunt=1e12"
+# repeated with them, as macro.simulate does by default, and says so.
 
 KIT = ["sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_dfrbpq_1", "sg13g2_nor2b_1", "sg13g2_and2_1", "sg13g2_or2_1"]
 FIGURES = ["sae", "split_read1", "split_read0", "common", "q_read1", "q_read0", "acc_clear_ns",
@@ -195,7 +193,7 @@ def stimulus(vdd):
 def front(title, header, cells_path, vdd, pins):
     """Supplies, inputs through kit buffers, and the mode and access flops as sram_ctrl maps them."""
     points = stimulus(vdd)
-    lines = [title, f'.include "{header}"', f'.include "{cells_path}"', OPTIONS, ""]
+    lines = [title, f'.include "{header}"', f'.include "{cells_path}"', macro.OPTIONS, ""]
     lines += ["VDD vdd 0 {vdd}", "VIO vio 0 {vdd}", ""]
 
     # inputs through kit buffers
@@ -409,10 +407,9 @@ def run():
     search = folder / "search.sp"
     search.write_text(search_deck(told["header"], cells_path, vdd, load_slice, extracted,
                                   schematic_replica, SCHEMATIC_WIRES["bitline"]))
-    read = read_deck(told["header"], cells_path, vdd, read_slice, extracted, schematic_replica)
-    cpu = macro.simulate(folder, "sense", read, retry=read.replace(OPTIONS, RETRY_OPTIONS),
-                         before_retry=lambda: search.write_text(search.read_text().replace(OPTIONS, RETRY_OPTIONS)),
-                         repeat="with shunts on every node")
+    cpu = macro.simulate(folder, "sense", read_deck(told["header"], cells_path, vdd, read_slice, extracted,
+                                                    schematic_replica),
+                         before_retry=lambda: search.write_text(macro.with_retry_options(search.read_text())))
 
     # the log of the run that went through, after a repeat if there was one
     log_path = next(path for path in (folder / "sense_retry.log", folder / "sense.log") if path.is_file())
