@@ -147,7 +147,10 @@ routing, antenna and design-rule violations.
 
 All six planted faults were caught in the CI run of commit b42c449, each
 on the shortest bench that catches it, since a fault reruns its row at
-every point of that row:
+every point of that row. The transistor rows ran on the extracted array,
+replica column and sense amplifier with the other blocks as schematics;
+model_underdrive is the model's figure, and logic_bench the model's
+testbench:
 
 | fault | row | what it gave |
 |-------|-----|--------------|
@@ -203,9 +206,10 @@ with 16 runs sharing the 8 cores, which is about twice the CPU time.
 The pattern runs set most of the time. A run takes about 32,000 Newton
 iterations at about 23 ms each, 88 % of it in the evaluation of the
 extracted macro's devices. A looser step control or integration method
-moved the read energy by up to 5 % and was not taken. Single runs on a
-shared machine gave these CPU times before and after the changes of
-this run:
+moved the read energy by up to 5 % and was not taken. Single runs of
+`signoff sim signoff/sram16x16.toml` for each bench at its corner, on the
+extracted blocks and on a machine shared with other runs, gave these CPU
+times before and after the changes of this run:
 
 | run | before | after | change |
 |-----|--------|-------|--------|
