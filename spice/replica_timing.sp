@@ -82,15 +82,19 @@ XND2 mdn  wdone_n VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XPD1 DONE rdone_n VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPD2 DONE wdone_n VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 
-* SAE latch, set by the read done and cleared while CLK is low
+* SAE latch, set by the read done and cleared while CLK or RST_N is low
+* RST_N clears it as well, because the amplifiers' set line holds Q at 1
+* for as long as SAE stays high after a read.
 XNE1 sae_i rdone_n me1 VSS sg13_lv_nmos w=0.50u l=0.13u
 XNE2 me1   sae_b   VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XPE1 sae_i rdone_n VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 XPE2 sae_i sae_b   VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XNE3 sae_b CLK     me2 VSS sg13_lv_nmos w=0.50u l=0.13u
-XNE4 me2   sae_i   VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XNE3 sae_b CLK     me2 VSS sg13_lv_nmos w=0.75u l=0.13u
+XNE4 me2   sae_i   me3 VSS sg13_lv_nmos w=0.75u l=0.13u
+XNE7 me3   RST_N   VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 XPE3 sae_b CLK     VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 XPE4 sae_b sae_i   VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+XPE7 sae_b RST_N   VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 
 * SAE buffer into 16 tails, about 50 fF: 60 ps at tt (delay table, inv_x2 at half the load)
 XNE5 sae_n sae_i VSS VSS sg13_lv_nmos w=0.50u l=0.13u
