@@ -49,8 +49,9 @@ def deck(header, cells_path, cycles, vdd, maximum_step=MAXIMUM_STEP, options=OPT
     pins = ["CLK", "RST_N", "CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
     lines = [f"* pattern at {os.environ.get('SIGNOFF_CORNER', '')}", f'.include "{header}"', f'.include "{cells_path}"', options, ""]
 
-    # supplies: buffers and loads on their own
-    lines += ["VDD vdd 0 {vdd}", "VIO vio 0 {vdd}", ""]
+    # supplies: buffers and loads on their own, and an ammeter a block
+    lines += ["VDD vdd 0 {vdd}", "VIO vio 0 {vdd}"]
+    lines += [f"VM{block} vdd vdd_{block} 0" for block, _ in macro.BLOCKS] + [""]
 
     # inputs through kit buffers
     for pin in pins:
@@ -59,7 +60,8 @@ def deck(header, cells_path, cycles, vdd, maximum_step=MAXIMUM_STEP, options=OPT
         lines.append(f"XB{pin} {node} s_{node} vio 0 sg13g2_buf_2")
     outputs = " ".join(f"q{bit}" for bit in range(BITS))
     lines.append("")
-    lines.append("XDUT " + " ".join(pin.lower() for pin in pins) + f" {outputs} vdd 0 sram16x16")
+    supplies = " ".join(f"vdd_{block}" for block, _ in macro.BLOCKS)
+    lines.append("XDUT " + " ".join(pin.lower() for pin in pins) + f" {outputs} {supplies} 0 sram16x16_blocks")
 
     # each output drives a kit inverter
     lines += [f"XL{bit} load{bit} q{bit} vio 0 sg13g2_inv_1" for bit in range(BITS)]
@@ -70,6 +72,7 @@ def deck(header, cells_path, cycles, vdd, maximum_step=MAXIMUM_STEP, options=OPT
     lines += [""] + macro.cell_states("xdut.xarr", extracted, pattern.start_words(pattern.first_writes(cycles)))
 
     saved = ["v(clk)"] + [f"v(q{bit})" for bit in range(BITS)] + ["v(xdut.sae)", "i(vdd)"]
+    saved += [f"i(vm{block})" for block, _ in macro.BLOCKS]
     saved += [f"v(xdut.wl{row})" for row in range(ROWS)]
     saved += [f"v(xdut.bl{bit})" for bit in range(BITS)] + [f"v(xdut.blb{bit})" for bit in range(BITS)]
     lines += ["", ".save " + " ".join(saved), f".tran {STEP} {pattern.stop_time(cycles):.6g} 0 {maximum_step}", ""]
@@ -92,7 +95,8 @@ def run():
     cycles = pattern.sequence()
 
     cells_path = folder / ("netlist_aged.spice" if aged else "netlist.spice")
-    cells_path.write_text(macro.netlist(told["netlist"], aged, SHIFT))
+    text = macro.netlist(told["netlist"], aged, SHIFT)
+    cells_path.write_text(text + "\n" + macro.block_supplies(text) + "\n")
     cpu = macro.simulate(folder, "pattern", deck(told["header"], cells_path, cycles, vdd),
                          retry=deck(told["header"], cells_path, cycles, vdd, RETRY_STEP, macro.RETRY_OPTIONS))
 
@@ -104,8 +108,19 @@ def run():
     if standby <= 0:
         fail(f"the supply delivered {standby:g} A in standby; check the current's sign")
     times = pattern.edges(cycles)
-    energies = [pattern.cycle_energy(wave, "i(vdd)", times[i], times[i] + pattern.PERIOD, vdd, standby)
-                for i, cycle in enumerate(cycles) if cycle.kind == "read"]
+    reads = [times[i] for i, cycle in enumerate(cycles) if cycle.kind == "read"]
+    energies = [pattern.cycle_energy(wave, "i(vdd)", edge, edge + pattern.PERIOD, vdd, standby) for edge in reads]
+
+    # read energy by block, each less its own standby current
+    by_block = {}
+    for block, _ in macro.BLOCKS:
+        current = f"i(vm{block})"
+        idle = pattern.mean_current(wave, current, start, stop)
+        by_block[block] = sum(pattern.block_energy(wave, current, edge, edge + pattern.PERIOD, vdd, idle)
+                              for edge in reads) / len(reads)
+    if abs(sum(by_block.values()) - sum(energies) / len(energies)) > 0.01 * sum(energies) / len(energies):
+        fail(f"the blocks add up to {sum(by_block.values()) * 1e12:.4f} pJ against "
+             f"{sum(energies) / len(energies) * 1e12:.4f} pJ from VDD")
 
     print(f"errors = {result['errors']}")
     if "access_ns" in result:
@@ -115,7 +130,11 @@ def run():
             print(f"wrong read in cycle {read['cycle']}, row {read['address']}: {read['word']:04X} for {read['expected']:04X}")
     print(f"standby_ua = {standby * 1e6:.4f}")
     print(f"read_energy_pj = {sum(energies) / len(energies) * 1e12:.4f}")
-    print(f"split_mv = {pattern.sense_split(wave, cycles, vdd=vdd) * 1e3:.2f}")
+    for block, energy in by_block.items():
+        print(f"energy_{block}_pj = {energy * 1e12:.4f}")
+    least, most = pattern.split_range(wave, cycles, vdd=vdd)
+    print(f"split_mv = {least * 1e3:.2f}")
+    print(f"split_max_mv = {most * 1e3:.2f}")
     print(f"underdrive_mv = {(vdd - pattern.read_level(wave, cycles)) * 1e3:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 

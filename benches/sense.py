@@ -51,12 +51,20 @@ SEARCH_LOADS = {
 # estimated wires of the schematic array and replica column (fF)
 SCHEMATIC_WIRES = {"bitline": 10, "word_line": 12}
 
-# Offset search: bisection over +-250 mV in 9 steps (1 mV). The offset
-# amplifier's output is read RESOLVE after the search circuit's own SAE;
-# within UNDECIDED of mid-rail (as a share of VDD) it has not settled.
-# Each step stops SLACK later than that point of the read.
+# Offset search: bisection over +-250 mV in 9 steps (1 mV), at the levels
+# that the read has at SAE. The higher input sits at the read's higher
+# bitline and the other is lowered by the step's differential, as one
+# bitline of a read falls and the other stays near VDD. A search at the
+# read's common mode put the pair near 0.63 V, where the amplifier never
+# decided within its window, and found a mean offset of 68 to 88 mV at ss.
+# The offset amplifier's output is read after WINDOW times the data
+# amplifier's own SAE to Q of this read: a step near the offset decides
+# more slowly than the read's full split, and a window of exactly one read
+# took a few mV of that delay into the offset. Within UNDECIDED of mid-rail
+# (as a share of VDD) the output has not settled. Each step stops SLACK
+# after that point.
 SEARCH_MV, STEPS = 250, 9
-RESOLVE, SLACK = 2.0e-9, 0.3e-9
+WINDOW, SLACK = 2.0, 0.3e-9
 UNDECIDED, NEAR_MV = 0.3, 10.0
 
 # Solver. KLU gave the sparse solver's figures to 0.01 mV at every corner
@@ -70,7 +78,7 @@ UNDECIDED, NEAR_MV = 0.3, 10.0
 # repeated with them, as macro.simulate does by default, and says so.
 
 KIT = ["sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_dfrbpq_1", "sg13g2_nor2b_1", "sg13g2_and2_1", "sg13g2_or2_1"]
-FIGURES = ["sae", "split_read1", "split_read0", "common", "q_read1", "q_read0", "acc_clear_ns",
+FIGURES = ["sae", "split_read1", "split_read0", "common", "high", "decide_ns", "q_read1", "q_read0", "acc_clear_ns",
            "search_sae", "offset_found_mv"]
 
 
@@ -284,6 +292,7 @@ def read_deck(header, cells_path, vdd, read_slice, extracted, schematic_replica)
         "meas tran sae when v(sae)=$&half rise=1",
         "meas tran done_rise when v(done)=$&half rise=1",
         "meas tran acc_fall when v(acc)=$&half fall=1",
+        f"meas tran q_rise when v(q{next(column for column, name in COLUMNS.items() if name == 'read1')})=$&half rise=1",
     ]
     for column in COLUMNS:
         lines += [
@@ -296,20 +305,25 @@ def read_deck(header, cells_path, vdd, read_slice, extracted, schematic_replica)
         f"let split_read0 = (blb{zero}_sae - bl{zero}_sae) * 1000",
         "let common = (" + " + ".join(f"bl{column}_sae + blb{column}_sae" for column in COLUMNS)
         + f") / {2 * len(COLUMNS)}",
+        f"let high = (bl{one}_sae + blb{zero}_sae) / 2",
+        "let decide_ns = (q_rise - sae) * 1e9",
         f"let q_read1 = q{one}_end",
         f"let q_read0 = q{zero}_end",
         "let acc_clear_ns = (acc_fall - done_rise) * 1e9",
     ]
-    for name in ("sae", "split_read1", "split_read0", "common", "q_read1", "q_read0", "acc_clear_ns"):
+    for name in ("sae", "split_read1", "split_read0", "common", "high", "decide_ns", "q_read1", "q_read0",
+                 "acc_clear_ns"):
         lines.append(f'echo "{name} = $&{name}"')
     lines += [
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata wave.txt " + " ".join(saved),
         "",
-        "* search on the second circuit, at this read's common mode",
-        "set search_common = $&common",
-        "let search_stop = sae + " + f"{RESOLVE + SLACK:.6g}",
+        "* search on the second circuit, at this read's bitline levels",
+        "set search_high = $&high",
+        f"let window = (q_rise - sae) * {WINDOW:g}",
+        "set window = $&window",
+        f"let search_stop = sae + window + {SLACK:.6g}",
         "set search_stop = $&search_stop",
         "source search.sp",
         f"set lo = -{SEARCH_MV / 1000}",
@@ -317,14 +331,20 @@ def read_deck(header, cells_path, vdd, read_slice, extracted, schematic_replica)
         f"repeat {STEPS}",
         "  let mid = ($lo + $hi) / 2",
         "  set mid = $&mid",
-        "  let level_p = $search_common + $mid / 2",
-        "  let level_n = $search_common - $mid / 2",
+        "  let drop_p = 0",
+        "  let drop_n = mid",
+        "  if mid < 0",
+        "    let drop_p = 0 - mid",
+        "    let drop_n = 0",
+        "  end",
+        "  let level_p = $search_high - drop_p",
+        "  let level_n = $search_high - drop_n",
         "  alter vhp dc = $&level_p",
         "  alter vhn dc = $&level_n",
         f"  tran {STEP} $search_stop 0 {MAXIMUM_STEP}",
         "  let half = v(vdd)[0] / 2",
         "  meas tran search_sae when v(sae)=$&half rise=1",
-        "  let decided_at = search_sae + " + f"{RESOLVE:.6g}",
+        "  let decided_at = search_sae + $window",
         "  meas tran out find v(qo) at=$&decided_at",
         "  let out = out / v(vdd)[0] - 0.5",
         "  if out > 0",
@@ -437,12 +457,12 @@ def run():
     if len(steps) != STEPS:
         fail(f"the search logged {len(steps)} of its {STEPS} steps; see {log_path}")
 
-    # A step near the offset can still be resolving when its output is read
-    # (at ss and 0 C, 2 to 5 mV from it, 2 ns after SAE), and its sign still
-    # steers the search. Further out it means a broken amplifier.
+    # A step near the offset can still be resolving when its output is read,
+    # and its sign still steers the search. Further out it means a broken
+    # amplifier.
     undecided = [mid for mid, out in steps if abs(out) < UNDECIDED]
     if far := [mid for mid in undecided if abs(mid - offset) > NEAR_MV]:
-        fail(f"the offset amplifier was undecided {RESOLVE * 1e9:g} ns after SAE at {far[0]:.2f} mV, "
+        fail(f"the offset amplifier was undecided {WINDOW * found['decide_ns']:.3g} ns after SAE at {far[0]:.2f} mV, "
              f"{abs(far[0] - offset):.2f} mV from the offset found")
     if abs(offset) > SEARCH_MV * 0.99:
         fail(f"the offset lies at the edge of the +-{SEARCH_MV} mV search")
@@ -456,6 +476,8 @@ def run():
     print(f"margin_read1_mv = {split1 - offset:.3f}")
     print(f"margin_read0_mv = {split0 + offset:.3f}")
     print(f"common_mode_v = {found['common']:.4f}")
+    print(f"high_bitline_v = {found['high']:.4f}")
+    print(f"decide_ns = {found['decide_ns']:.4f}")
     print(f"bitline_wire_ff = {wires.get(f'BL{OFFSET_COLUMN}', SCHEMATIC_WIRES['bitline']):.3f}")
     print(f"acc_clear_ns = {found['acc_clear_ns']:.4f}")
     print(f"undecided_steps = {len(undecided)}")

@@ -355,10 +355,17 @@ def sense_split(wave: dict, cycles: list[Cycle], period: float = PERIOD, start: 
     The split of a bit that reads 1 is BL - BLB, of one that reads 0 BLB - BL, so
     a split of the wrong sign comes out negative.
     """
+    return split_range(wave, cycles, period, start, vdd, enable, true, complement)[0]
+
+
+def split_range(wave: dict, cycles: list[Cycle], period: float = PERIOD, start: float = START,
+                vdd: float = VDD, enable: str = "v(xdut.sae)", true: str = "v(xdut.bl{bit})",
+                complement: str = "v(xdut.blb{bit})") -> tuple[float, float]:
+    """Least and largest bitline split at sense enable over every bit of every read, signed as in sense_split."""
     time = _time(wave)
     sae = np.asarray(wave[enable], dtype=float)
     times = edges(cycles, period, start)
-    smallest = None
+    smallest = largest = None
     for index, cycle in enumerate(cycles):
         if cycle.kind != "read":
             continue
@@ -372,9 +379,10 @@ def sense_split(wave: dict, cycles: list[Cycle], period: float = PERIOD, start: 
                      - np.interp(at, time, np.asarray(wave[complement.format(bit=bit)], dtype=float)))
             split = split if (cycle.word >> bit) & 1 else -split
             smallest = split if smallest is None else min(smallest, split)
+            largest = split if largest is None else max(largest, split)
     if smallest is None:
         raise ValueError("the sequence holds no read")
-    return float(smallest)
+    return float(smallest), float(largest)
 
 
 def read_level(wave: dict, cycles: list[Cycle], period: float = PERIOD, start: float = START,
@@ -435,6 +443,15 @@ def cycle_energy(wave: dict, supply_current_name: str, t0: float, t1: float, vdd
     if charge <= 0:
         raise ValueError(f"supply delivered {charge:g} C over the window; check the sign")
     return charge * vdd - standby_current * vdd * (t1 - t0)
+
+
+def block_energy(wave: dict, current_name: str, t0: float, t1: float, vdd: float, idle_current: float) -> float:
+    """Energy that one block's supply ammeter carries over [t0, t1] less its idle current, in joules.
+
+    The ammeter's current is positive into the block. A block that only leaks
+    comes out near zero, of either sign, so no sign is enforced here.
+    """
+    return (_integral(wave, current_name, t0, t1) - idle_current * (t1 - t0)) * vdd
 
 
 # ==================================================================

@@ -39,3 +39,38 @@ def test_start_current_of_an_unset_array_voids_the_run():
 def test_start_current_either_sign():
     with pytest.raises(macro.BenchError, match="void"):
         macro.check_start_current([0.0, 1e-12], [6e-6, 0.0])
+
+
+TOP = """.subckt sram16x16 CLK Q0 VDD VSS
+XCTRL CLK acc VDD VSS sram_ctrl
+XRT CLK acc sae VDD VSS replica_timing
+XRC rbl rwl VDD VSS replica_column
+XDEC acc wl0 VDD VSS row_decoder
+XARR bl0 blb0 wl0 VDD VSS array16x16
+XPRE0 pre_n bl0 blb0 VDD VSS precharge
+XWD0 dq0 wr bl0 blb0 VDD VSS write_driver
+XSA0 bl0 blb0 sae CLK Q0 VDD VSS sense_amp
+XCWsae sae VSS cparasitic c=15f
+.ends sram16x16
+"""
+
+
+def test_block_supplies_give_each_block_its_own_pin():
+    copy = macro.block_supplies(TOP)
+    lines = copy.splitlines()
+    assert lines[0] == (".subckt sram16x16_blocks CLK Q0 VDD_CONTROL VDD_TIMING VDD_REPLICA VDD_ROWS "
+                        "VDD_ARRAY VDD_PRECHARGE VDD_WRITE VDD_SENSE VSS")
+    assert "XSA0 bl0 blb0 sae CLK Q0 VDD_SENSE VSS sense_amp" in lines
+    assert "XPRE0 pre_n bl0 blb0 VDD_PRECHARGE VSS precharge" in lines
+    assert "XCWsae sae VSS cparasitic c=15f" in lines
+    assert not any(" VDD " in f" {line} " for line in lines[1:])
+
+
+def test_block_supplies_refuse_an_instance_in_no_block():
+    with pytest.raises(macro.BenchError, match="XNEW"):
+        macro.block_supplies(TOP.replace(".ends", "XNEW a VDD VSS inverter\n.ends"))
+
+
+def test_block_supplies_refuse_a_missing_block():
+    with pytest.raises(macro.BenchError, match="sense"):
+        macro.block_supplies(TOP.replace("XSA0 bl0 blb0 sae CLK Q0 VDD VSS sense_amp\n", ""))

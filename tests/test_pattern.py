@@ -342,6 +342,22 @@ def test_current_sign_and_window_are_checked():
 # Waveform files
 # ==================================================================
 
+def test_block_energy_of_a_pulse_above_its_idle_current():
+    time = np.linspace(0, 20e-9, 2001)
+    current = np.where((time > 5e-9) & (time <= 7e-9), 101e-6, 1e-6)
+    wave = {"time": time, "i(vmsense)": current}
+    energy = pattern.block_energy(wave, "i(vmsense)", 0, 20e-9, 1.2, 1e-6)
+    assert energy == pytest.approx(100e-6 * 2e-9 * 1.2, rel=0.02)
+    assert pattern.block_energy(wave, "i(vmsense)", 0, 20e-9, 1.2, 11e-6) == pytest.approx(energy - 10e-6 * 20e-9 * 1.2, rel=0.02)
+
+
+def test_block_energy_outside_the_waveform_fails():
+    time = np.linspace(0, 20e-9, 201)
+    wave = {"time": time, "i(vmsense)": np.zeros_like(time)}
+    with pytest.raises(ValueError, match="outside"):
+        pattern.block_energy(wave, "i(vmsense)", 10e-9, 30e-9, 1.2, 0.0)
+
+
 def test_read_wrdata(tmp_path):
     path = tmp_path / "run.txt"
     path.write_text(" time            V(CLK)          v(q0)\n"
@@ -429,6 +445,26 @@ def test_split_takes_the_least_read_in_both_orders():
             if name != "time":
                 mixed[name] = np.where(late, second[name], first[name])
         assert pattern.sense_split(mixed, cycles) == pytest.approx(0.10, abs=0.01)
+
+
+def test_split_range_takes_the_largest_read_in_both_orders():
+    cycles = short_reads()
+    small, large = split_wave(cycles, 0.10), split_wave(cycles, 0.40)
+    for first, second in ((small, large), (large, small)):
+        mixed = dict(first)
+        late = first["time"] >= edges(cycles)[2]
+        for name in first:
+            if name != "time":
+                mixed[name] = np.where(late, second[name], first[name])
+        least, most = pattern.split_range(mixed, cycles)
+        assert least == pytest.approx(0.10, abs=0.01)
+        assert most == pytest.approx(0.40, abs=0.01)
+
+
+def test_split_range_of_one_split_is_that_split():
+    cycles = short_reads()
+    least, most = pattern.split_range(split_wave(cycles, 0.25), cycles)
+    assert least == pytest.approx(0.25, abs=0.01) and most == pytest.approx(0.25, abs=0.01)
 
 
 def test_split_without_sense_enable_fails():
@@ -539,9 +575,10 @@ def test_shunts_only_in_the_repeated_run(tmp_path):
 
 
 def test_deck_saves_every_vector_the_scoring_reads(tmp_path):
-    _, text = bench_deck(tmp_path)
+    bench, text = bench_deck(tmp_path)
     saved = set(next(line for line in text.splitlines() if line.startswith(".save")).split()[1:])
     wanted = {"v(clk)", "v(xdut.sae)", "i(vdd)"}
+    wanted |= {f"i(vm{block})" for block, _ in bench.macro.BLOCKS}
     wanted |= {f"v(q{bit})" for bit in range(16)}
     wanted |= {f"v(xdut.bl{bit})" for bit in range(16)} | {f"v(xdut.blb{bit})" for bit in range(16)}
     wanted |= {f"v(xdut.wl{row})" for row in range(16)}
