@@ -117,7 +117,7 @@ def netlist(cells, aged=0.0, shift=0.025, hierarchy=HIERARCHY, kit=BENCH_CELLS):
 # Block supplies
 # ==================================================================
 # The top level again, with each block on a supply pin of its own, so that
-# a bench can put an ammeter in each and split the read energy by block.
+# a bench can split the read energy or the idle current by block.
 
 BLOCKS = [
     ("control",   r"XCTRL"),
@@ -131,13 +131,16 @@ BLOCKS = [
 ]
 
 
-def block_supplies(text, name="sram16x16"):
-    """A copy of the top level named NAME_blocks whose VDD pin is one pin a block, in BLOCKS order."""
+def block_supplies(text, blocks=BLOCKS, name="sram16x16"):
+    """A copy of the top level named NAME_blocks whose VDD pin is one pin a block, in the order of blocks.
+
+    blocks is a list of (block, pattern of its instance names).
+    """
     lines = subcircuit(text, name).splitlines()
     pins = lines[0].split()[2:]
     if pins.count("VDD") != 1:
         raise BenchError(f"{name} has {pins.count('VDD')} VDD pins")
-    supplies = [f"VDD_{block.upper()}" for block, _ in BLOCKS]
+    supplies = [f"VDD_{block.upper()}" for block, _ in blocks]
     at = pins.index("VDD")
     copy = [f".subckt {name}_blocks " + " ".join(pins[:at] + supplies + pins[at + 1:])]
     found = set()
@@ -146,12 +149,12 @@ def block_supplies(text, name="sram16x16"):
         if not fields or fields[0].startswith("*") or "VDD" not in fields:
             copy.append(line)
             continue
-        block = next((block for block, instances in BLOCKS if re.fullmatch(instances, fields[0], re.I)), None)
+        block = next((block for block, instances in blocks if re.fullmatch(instances, fields[0], re.I)), None)
         if block is None:
             raise BenchError(f"instance {fields[0]} of {name} is on VDD but in no block")
         found.add(block)
         copy.append(" ".join(f"VDD_{block.upper()}" if field == "VDD" else field for field in fields))
-    if missing := [block for block, _ in BLOCKS if block not in found]:
+    if missing := [block for block, _ in blocks if block not in found]:
         raise BenchError(f"{name} has no instance of {', '.join(missing)}")
     copy.append(lines[-1])
     return "\n".join(copy)

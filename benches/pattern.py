@@ -49,9 +49,10 @@ def deck(header, cells_path, cycles, vdd, maximum_step=MAXIMUM_STEP, options=OPT
     pins = ["CLK", "RST_N", "CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
     lines = [f"* pattern at {os.environ.get('SIGNOFF_CORNER', '')}", f'.include "{header}"', f'.include "{cells_path}"', options, ""]
 
-    # supplies: buffers and loads on their own, and an ammeter a block
-    lines += ["VDD vdd 0 {vdd}", "VIO vio 0 {vdd}"]
-    lines += [f"VM{block} vdd vdd_{block} 0" for block, _ in macro.BLOCKS] + [""]
+    # supplies: one a block, and the buffers and loads on their own
+    # Zero-volt ammeters between one VDD and the blocks stopped the run at
+    # its first time point, on the sense amplifiers' branch, at tt.
+    lines += [f"VDD{block} vdd_{block} 0 {{vdd}}" for block, _ in macro.BLOCKS] + ["VIO vio 0 {vdd}", ""]
 
     # inputs through kit buffers
     for pin in pins:
@@ -71,8 +72,8 @@ def deck(header, cells_path, cycles, vdd, maximum_step=MAXIMUM_STEP, options=OPT
     extracted = macro.is_extracted(macro.subcircuit(text, "array16x16"))
     lines += [""] + macro.cell_states("xdut.xarr", extracted, pattern.start_words(pattern.first_writes(cycles)))
 
-    saved = ["v(clk)"] + [f"v(q{bit})" for bit in range(BITS)] + ["v(xdut.sae)", "i(vdd)"]
-    saved += [f"i(vm{block})" for block, _ in macro.BLOCKS]
+    saved = ["v(clk)"] + [f"v(q{bit})" for bit in range(BITS)] + ["v(xdut.sae)"]
+    saved += [f"i(vdd{block})" for block, _ in macro.BLOCKS]
     saved += [f"v(xdut.wl{row})" for row in range(ROWS)]
     saved += [f"v(xdut.bl{bit})" for bit in range(BITS)] + [f"v(xdut.blb{bit})" for bit in range(BITS)]
     lines += ["", ".save " + " ".join(saved), f".tran {STEP} {pattern.stop_time(cycles):.6g} 0 {maximum_step}", ""]
@@ -101,6 +102,7 @@ def run():
                          retry=deck(told["header"], cells_path, cycles, vdd, RETRY_STEP, macro.RETRY_OPTIONS))
 
     wave = pattern.read_wrdata(folder / "wave.txt")
+    wave["i(vdd)"] = sum(wave[f"i(vdd{block})"] for block, _ in macro.BLOCKS)
     macro.check_start_current(wave["time"], wave["i(vdd)"])
     result = pattern.score(wave, cycles, vdd=vdd)
     start, stop = pattern.standby_window(cycles)
@@ -114,8 +116,8 @@ def run():
     # read energy by block, each less its own standby current
     by_block = {}
     for block, _ in macro.BLOCKS:
-        current = f"i(vm{block})"
-        idle = pattern.mean_current(wave, current, start, stop)
+        current = f"i(vdd{block})"
+        idle = -pattern.mean_current(wave, current, start, stop)
         by_block[block] = sum(pattern.block_energy(wave, current, edge, edge + pattern.PERIOD, vdd, idle)
                               for edge in reads) / len(reads)
     if abs(sum(by_block.values()) - sum(energies) / len(energies)) > 0.01 * sum(energies) / len(energies):

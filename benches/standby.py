@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -14,15 +13,15 @@ import macro  # noqa: E402
 from macro import BITS, ROWS  # noqa: E402
 from retain import pattern  # noqa: E402
 
-# supply of each block, by the prefix of its instance in the top level
-BLOCKS = {
-    "array":     ("XARR",),
-    "decoder":   ("XDEC",),
-    "columns":   ("XPRE", "XWD"),
-    "sense":     ("XSA",),
-    "control":   ("XCTRL",),
-    "replica":   ("XRT", "XRC"),
-}
+# supply of each block, by its instances in the top level
+BLOCKS = [
+    ("array",   r"XARR"),
+    ("decoder", r"XDEC"),
+    ("columns", r"XPRE\d+|XWD\d+"),
+    ("sense",   r"XSA\d+"),
+    ("control", r"XCTRL"),
+    ("replica", r"XRT|XRC"),
+]
 
 # Leakiest reachable state: a read of row 15 holding all zeros with
 # D = 0xFFFF on the pins, then the clock stopped low and A and D at 0. The
@@ -49,36 +48,6 @@ def fail(message):
 # ==================================================================
 # Netlist
 # ==================================================================
-
-def split_supplies(text):
-    """The top level with each block on a supply node of its own."""
-    head = re.search(r"(?im)^\.subckt\s+sram16x16\s[^\n]*\n", text)
-    end = re.search(r"(?im)^\.ends\b", text[head.end():]) if head else None
-    if not head or not end:
-        raise macro.BenchError("no .subckt sram16x16 in the netlist")
-    body = text[head.end():head.end() + end.start()]
-    seen = set()
-    lines = []
-    for line in body.splitlines():
-        fields = line.split()
-        block = None
-        if fields and not line.lstrip().startswith("*"):
-            block = next((name for name, prefixes in BLOCKS.items()
-                          if any(fields[0].upper().startswith(prefix) for prefix in prefixes)), None)
-        if block:
-            if fields[-3:-1] != ["VDD", "VSS"]:
-                raise macro.BenchError(f"{fields[0]} does not end on VDD VSS")
-            fields[-3] = f"vdd_{block}"
-            seen.add(block)
-            line = " ".join(fields)
-        lines.append(line)
-    missing = set(BLOCKS) - seen
-    if missing:
-        raise macro.BenchError(f"no instance of {', '.join(sorted(missing))} in the top level")
-    sources = [f"V{block.upper()} VDD vdd_{block} 0" for block in BLOCKS]
-    body = "\n".join(lines + ["", "* block supplies, for the breakdown"] + sources) + "\n"
-    return text[:head.end()] + body + text[head.end() + end.start():]
-
 
 def cell_nodes(text):
     """Storage nodes of one cell of the array in this netlist."""
@@ -126,13 +95,15 @@ def deck(header, cells_path, nodes, vdd):
     pins = ["CLK", "RST_N", "CE", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
     lines = [f"* standby at {os.environ.get('SIGNOFF_CORNER', '')}", f'.include "{header}"', f'.include "{cells_path}"',
              OPTIONS, ""]
-    lines += ["VDD vdd 0 {vdd}", "VIO vio 0 {vdd}", ""]
+    lines += ["VDD vdd 0 {vdd}", "VIO vio 0 {vdd}"]
+    lines += [f"V{block.upper()} vdd vdd_{block} 0" for block, _ in BLOCKS] + [""]
     for pin in pins:
         node = pin.lower()
         lines.append(f"V{pin} s_{node} 0 {pattern.pwl(points[pin])}")
         lines.append(f"XB{pin} {node} s_{node} vio 0 sg13g2_buf_2")
     outputs = " ".join(f"q{bit}" for bit in range(BITS))
-    lines += ["", "XDUT " + " ".join(pin.lower() for pin in pins) + f" {outputs} vdd 0 sram16x16"]
+    supplies = " ".join(f"vdd_{block}" for block, _ in BLOCKS)
+    lines += ["", "XDUT " + " ".join(pin.lower() for pin in pins) + f" {outputs} {supplies} 0 sram16x16_blocks"]
     lines += [f"XL{bit} load{bit} q{bit} vio 0 sg13g2_inv_1" for bit in range(BITS)]
 
     # cells by .ic: a read or write never reaches them before the window
@@ -141,7 +112,7 @@ def deck(header, cells_path, nodes, vdd):
         high, low = (q, qb) if bit else (qb, q)
         lines.append(f".ic v({high})={{vdd}} v({low})=0")
 
-    saved = ["i(vdd)"] + [f"i(v.xdut.v{block})" for block in BLOCKS] + [f"v(q{bit})" for bit in range(BITS)]
+    saved = ["i(vdd)"] + [f"i(v{block})" for block, _ in BLOCKS] + [f"v(q{bit})" for bit in range(BITS)]
     lines += ["", ".save " + " ".join(saved), f".tran 50p {WINDOW[1]:.6g} 0 500p", ""]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata wave.txt " + " ".join(saved), ".endc", ".end", ""]
     return "\n".join(lines)
@@ -159,7 +130,8 @@ def run():
     folder = Path(told["dir"])
     vdd = float(told["vdd"])
     cells_path = folder / "netlist.spice"
-    text = split_supplies(macro.netlist(told["netlist"]))
+    text = macro.netlist(told["netlist"])
+    text += "\n" + macro.block_supplies(text, BLOCKS) + "\n"
     cells_path.write_text(text)
     cpu = macro.simulate(folder, "standby", deck(told["header"], cells_path, cell_nodes(text), vdd))
 
@@ -173,8 +145,8 @@ def run():
 
     print(f"standby_ua = {total * 1e6:.4f}")
     parts = 0.0
-    for block in BLOCKS:
-        current = pattern.mean_current(wave, f"i(v.xdut.v{block})", *WINDOW)
+    for block, _ in BLOCKS:
+        current = pattern.mean_current(wave, f"i(v{block})", *WINDOW)
         parts += current
         print(f"standby_{block}_ua = {current * 1e6:.4f}")
     print(f"standby_unassigned_ua = {(total - parts) * 1e6:.4f}")

@@ -445,13 +445,14 @@ def cycle_energy(wave: dict, supply_current_name: str, t0: float, t1: float, vdd
     return charge * vdd - standby_current * vdd * (t1 - t0)
 
 
-def block_energy(wave: dict, current_name: str, t0: float, t1: float, vdd: float, idle_current: float) -> float:
-    """Energy that one block's supply ammeter carries over [t0, t1] less its idle current, in joules.
+def block_energy(wave: dict, current_name: str, t0: float, t1: float, vdd: float, idle_current: float,
+                 sign: float = -1.0) -> float:
+    """Energy that one block's own supply delivers over [t0, t1] less its idle current, in joules.
 
-    The ammeter's current is positive into the block. A block that only leaks
+    sign and idle_current are as in cycle_energy. A block that only leaks
     comes out near zero, of either sign, so no sign is enforced here.
     """
-    return (_integral(wave, current_name, t0, t1) - idle_current * (t1 - t0)) * vdd
+    return (sign * _integral(wave, current_name, t0, t1) - idle_current * (t1 - t0)) * vdd
 
 
 # ==================================================================

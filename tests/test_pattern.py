@@ -344,18 +344,19 @@ def test_current_sign_and_window_are_checked():
 
 def test_block_energy_of_a_pulse_above_its_idle_current():
     time = np.linspace(0, 20e-9, 2001)
-    current = np.where((time > 5e-9) & (time <= 7e-9), 101e-6, 1e-6)
-    wave = {"time": time, "i(vmsense)": current}
-    energy = pattern.block_energy(wave, "i(vmsense)", 0, 20e-9, 1.2, 1e-6)
+    current = -np.where((time > 5e-9) & (time <= 7e-9), 101e-6, 1e-6)
+    wave = {"time": time, "i(vddsense)": current}
+    energy = pattern.block_energy(wave, "i(vddsense)", 0, 20e-9, 1.2, 1e-6)
     assert energy == pytest.approx(100e-6 * 2e-9 * 1.2, rel=0.02)
-    assert pattern.block_energy(wave, "i(vmsense)", 0, 20e-9, 1.2, 11e-6) == pytest.approx(energy - 10e-6 * 20e-9 * 1.2, rel=0.02)
+    assert pattern.block_energy(wave, "i(vddsense)", 0, 20e-9, 1.2, 11e-6) == pytest.approx(energy - 10e-6 * 20e-9 * 1.2, rel=0.02)
+    assert pattern.block_energy(wave, "i(vddsense)", 0, 20e-9, 1.2, -1e-6, sign=1.0) == pytest.approx(-energy, rel=0.02)
 
 
 def test_block_energy_outside_the_waveform_fails():
     time = np.linspace(0, 20e-9, 201)
-    wave = {"time": time, "i(vmsense)": np.zeros_like(time)}
+    wave = {"time": time, "i(vddsense)": np.zeros_like(time)}
     with pytest.raises(ValueError, match="outside"):
-        pattern.block_energy(wave, "i(vmsense)", 10e-9, 30e-9, 1.2, 0.0)
+        pattern.block_energy(wave, "i(vddsense)", 10e-9, 30e-9, 1.2, 0.0)
 
 
 def test_read_wrdata(tmp_path):
@@ -577,8 +578,8 @@ def test_shunts_only_in_the_repeated_run(tmp_path):
 def test_deck_saves_every_vector_the_scoring_reads(tmp_path):
     bench, text = bench_deck(tmp_path)
     saved = set(next(line for line in text.splitlines() if line.startswith(".save")).split()[1:])
-    wanted = {"v(clk)", "v(xdut.sae)", "i(vdd)"}
-    wanted |= {f"i(vm{block})" for block, _ in bench.macro.BLOCKS}
+    wanted = {"v(clk)", "v(xdut.sae)"}
+    wanted |= {f"i(vdd{block})" for block, _ in bench.macro.BLOCKS}
     wanted |= {f"v(q{bit})" for bit in range(16)}
     wanted |= {f"v(xdut.bl{bit})" for bit in range(16)} | {f"v(xdut.blb{bit})" for bit in range(16)}
     wanted |= {f"v(xdut.wl{row})" for row in range(16)}
