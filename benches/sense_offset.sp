@@ -9,7 +9,8 @@
 
 .param vdd=1.2
 
-VDD vdd 0 {vdd}
+VDD  vdd  0 {vdd}
+VDDA vdda 0 {vdd}
 
 * ==================================================================
 * Bitlines
@@ -47,10 +48,12 @@ XCSAE sae 0 cparasitic c=60f
 * Amplifier and its load
 * ==================================================================
 
-XSA bl blb sae rst_n q vdd 0 sense_amp
+* The amplifier has a supply of its own (vdda), so that its energy
+* leaves out the SAE buffer, the bitline sources and the load inverter.
+XSA bl blb sae rst_n q vdda 0 sense_amp
 XQL ql q vdd 0 sg13g2_inv_1
 
-.save v(q) v(sae) v(vdd) v(bl) v(blb) v(xsa.outn) v(xsa.outp)
+.save v(q) v(sae) v(vdd) v(bl) v(blb) v(xsa.outn) v(xsa.outp) i(vdda)
 
 * ==================================================================
 * Offset search
@@ -136,4 +139,31 @@ echo "delay_1_ps = $&delay_1_ps"
 echo "delay_0_ps = $&delay_0_ps"
 echo "resolve_1_ps = $&resolve_1_ps"
 echo "resolve_0_ps = $&resolve_0_ps"
+
+* Energy a fire
+* Five fires 2.5 ns apart read 1 1 0 0 1 with a 150 mV split from a
+* cleared Q.
+* Each window holds one fire and its reset: fires 2 and 4 repeat the
+* word, fires 3 and 5 change it. The data turns 0.3 ns after SAE falls.
+let v = v(vdd)[0]
+let s = 0.15
+alter @vsai[pwl] = [ 0 0 1.5e-9 0 1.55e-9 $&v 2.7e-9 $&v 2.75e-9 0 4.0e-9 0 4.05e-9 $&v 5.2e-9 $&v 5.25e-9 0 6.5e-9 0 6.55e-9 $&v 7.7e-9 $&v 7.75e-9 0 9.0e-9 0 9.05e-9 $&v 10.2e-9 $&v 10.25e-9 0 11.5e-9 0 11.55e-9 $&v 12.7e-9 $&v 12.75e-9 0 ]
+alter @vbl[pwl] = [ 0 0 5.5e-9 0 5.55e-9 -$&s 10.5e-9 -$&s 10.55e-9 0 ]
+alter @vblb[pwl] = [ 0 -$&s 5.5e-9 -$&s 5.55e-9 0 10.5e-9 0 10.55e-9 -$&s ]
+tran 5p 14n 0 20p
+meas tran charge_repeat_1 integ i(vdda) from=3.9n to=6.4n
+meas tran charge_change_0 integ i(vdda) from=6.4n to=8.9n
+meas tran charge_repeat_0 integ i(vdda) from=8.9n to=11.4n
+meas tran charge_change_1 integ i(vdda) from=11.4n to=13.9n
+meas tran q_fire_3 find v(q) at=8.9n
+meas tran q_fire_5 find v(q) at=13.9n
+let v = v(vdd)[0]
+if (q_fire_3 > v / 2) | (q_fire_5 < v / 2)
+  echo "Error: Q did not follow the data in the energy run"
+  quit 1
+end
+let energy_repeat_fj = -v * (charge_repeat_1 + charge_repeat_0) / 2 * 1e15
+let energy_change_fj = -v * (charge_change_0 + charge_change_1) / 2 * 1e15
+echo "energy_repeat_fj = $&energy_repeat_fj"
+echo "energy_change_fj = $&energy_change_fj"
 .endc

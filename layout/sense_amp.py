@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# sense_amp.py   sense-amplifier layout in stacked strips
+# sense_amp.py   sense amplifier in stacked strips, two columns wide
 # ------------------------------------------------------------------
 # Each strip is a row of diffusion islands with vertical gates. Every
 # gate is contacted above its island and every diffusion column below
@@ -14,7 +14,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from layout import tech  # noqa: E402
+from layout import array16x16, tech  # noqa: E402
 from layout.tech import rect, square  # noqa: E402
 
 # ==================================================================
@@ -52,68 +52,75 @@ assert GATE_PAD * GATE_PAD >= tech.METAL1_AREA, "gate pad below the Metal1 minim
 # ==================================================================
 # An island is (W, [node, gate, node, gate, ..., node]) and its gates take
 # the strip's L, or (W, [...], L) for an island of its own length. Strips
-# are listed bottom to top. The logic strips sit together at the top, so
-# that the x1 and x2 trunks reach the reset strip without running beside
-# qi_n, and the logic nets stay short.
+# are listed bottom to top. The pair sits at the top, where BL and BLB
+# come down from the array, and the NOR stages that outn and outp drive
+# sit next to the latch, so that the nets that move on every fire stay
+# short.
 #
-# The input pair and the NMOS latch are common centroid along x (A A B B
-# B B A A), and the PMOS latch is A B B A. Each of these strips is mirror
-# symmetric about the column centre, the A and B nets rise on trunks
-# placed symmetrically, and the straps of the two sides of every pair
-# are drawn to the same extent.
+# The input pair and the NMOS latch are cross quads: each device has one
+# finger in each of two strips, on opposite sides of the column centre,
+# with its drain on the inner column in both. The PMOS latch is A B B A.
+# The two strips of a quad take opposite strap levels (FLIPPED), so each
+# net of a pair lies next to the island in one strip and at the channel
+# edge in the other.
 
-PAIR  = ["tail", "BL", "x1", "BL", "tail", "BLB", "x2", "BLB", "tail",
-         "BLB", "x2", "BLB", "tail", "BL", "x1", "BL", "tail"]
-LATCH = [(1.25, ["x1", "outp", "outn", "outp", "x1"]),
-         (1.25, ["x2", "outn", "outp", "outn", "x2", "outn", "outp", "outn", "x2"]),
-         (1.25, ["x1", "outp", "outn", "outp", "x1"])]
+TAIL    = (0.30, ["tail", "SAE", "VSS"], 0.13)
+CORE_A  = [(1.25, ["x1", "outp", "outn"]),
+           (0.75, ["x1", "BL", "tail", "BLB", "x2"]),
+           (1.25, ["outp", "outn", "x2"]),
+           TAIL]
+CORE_B  = [(TAIL[0], TAIL[1][::-1], TAIL[2]),
+           (1.25, ["x2", "outn", "outp"]),
+           (0.75, ["x2", "BLB", "tail", "BL", "x1"]),
+           (1.25, ["outn", "outp", "x1"])]
 
 STRIPS = [
     # name       type  L     islands
-    ("tail",     "n",  0.13, [(0.60, ["VSS", "SAE", "tail"])]),
-    ("pair",     "n",  0.26, [(0.75, PAIR)]),
-    ("latch_n",  "n",  0.26, LATCH),
-    ("reset",    "p",  0.13, [(0.60, ["outn", "SAE", "VDD"]),
-                              (0.50, ["VDD", "SAE", "x1"]),
-                              (0.50, ["x2", "SAE", "VDD"]),
-                              (0.60, ["VDD", "SAE", "outp"])]),
+    ("logic_n2", "n",  0.13, [(0.50, ["qi", "reset", "VSS", "set", "qi_n"]),
+                              (0.30, ["qi_n", "qi", "VSS", "qi_n", "qi", "clear", "VSS", "RST_N", "clear"]),
+                              (0.50, ["VSS", "qi_n", "Q"])]),
+    ("logic_n1", "n",  0.13, [(0.30, ["set", "qi", "VSS", "outn", "set"]),
+                              (0.30, ["reset", "outp", "VSS", "qi_n", "reset"])]),
+    ("logic_p2", "p",  0.13, [(0.60, ["clear", "RST_N", "VDD"]),
+                              (0.45, ["VDD", "qi_n", "ms2", "clear", "ms1", "reset", "qi"], 0.18),
+                              (0.80, ["VDD", "qi", "mr1"], 0.18),
+                              (0.80, ["mr1", "set", "qi_n"])]),
+    ("logic_p1", "p",  0.13, [(1.20, ["set", "qi", "ma"]),
+                              (0.60, ["ma", "outn", "VDD", "outp", "mb"]),
+                              (1.20, ["mb", "qi_n", "reset"]),
+                              (1.00, ["VDD", "qi_n", "Q"])]),
     ("latch_p",  "p",  0.50, [(0.30, ["outn", "outp", "VDD", "outn", "outp"]),
                               (0.30, ["outp", "outn", "VDD", "outp", "outn"])]),
-    ("logic_p",  "p",  0.13, [(1.40, ["set", "outn", "VDD", "outp", "reset"], 0.18),
-                              (0.60, ["clear", "RST_N", "VDD"]),
-                              (1.00, ["VDD", "qi", "mr1"], 0.18),
-                              (1.00, ["mr1", "set", "qi_n"]),
-                              (0.45, ["VDD", "qi_n", "ms2", "clear", "ms1", "reset", "qi"], 0.18),
-                              (1.00, ["VDD", "qi_n", "Q"])]),
-    ("logic_n",  "n",  0.13, [(0.40, ["set", "outn", "VSS", "outp", "reset"]),
-                              (0.30, ["clear", "RST_N", "VSS", "clear", "qi", "qi_n", "VSS", "qi", "qi_n"]),
-                              (0.90, ["qi", "reset", "VSS", "set", "qi_n"]),
-                              (0.50, ["VSS", "qi_n", "Q"])]),
+    ("reset",    "p",  0.13, [(0.60, ["outn", "SAE", "VDD", "SAE", "outp"]),
+                              (0.50, ["x1", "SAE", "VDD", "SAE", "x2"])]),
+    ("core_b",   "n",  0.26, CORE_B),
+    ("core_a",   "n",  0.26, CORE_A),
 ]
 
-# trunk x from the column centre; the pairs sit mirrored
-TRUNKS = {
-    "tail":  0.0, "qi_n":  0.0,
-    "x1":   -0.5, "x2":    0.5,
-    "BL":   -1.0, "BLB":   1.0,
-    "outn": -1.5, "outp":  1.5,
-    "set":  -2.0, "reset": 2.0,
-    "SAE":  -2.5, "RST_N": 2.5,
-    "clear": -3.0, "qi":   3.0,
-    "VSS":  -4.0, "Q":     4.0,
-    "VDD":   4.5,
-}
+# Trunk x from the column centre; the pairs sit mirrored, and both trunks
+# of a pair span the same height. SAE rises on both sides, because it
+# moves during the decision and one trunk coupled 0.4 fF more into outn
+# than into outp.
+TRUNK_PITCH = 0.42
+TRUNK_ORDER = ["tail", ("x1", "x2"), ("BL", "BLB"), ("outn", "outp"), ("VSS", "VDD"),
+               ("set", "reset"), ("qi", "qi_n"), ("SAE", "SAE"), ("clear", "RST_N"), ("Q", None)]
+TRUNKS = {"tail": [0.0]}
+for index, pair in enumerate(TRUNK_ORDER[1:], start=1):
+    for sign, net in zip((-1, 1), pair):
+        if net:
+            TRUNKS.setdefault(net, []).append(sign * index * TRUNK_PITCH)
 PAIRS = [("outn", "outp"), ("x1", "x2"), ("BL", "BLB")]
 
-# Channels where the second net of each pair takes the level next to the
-# island. A strap beside an island sees other neighbours than one at the
-# channel's edge, and 1 fF more on outp than on outn gave about 20 mV of
-# systematic offset extracted. These two flips, found by trial on the
-# extracted netlist, bring the nominal offset within 5.2 mV at tt and ff;
-# at ss it is +15 mV, where the slower decision near the threshold ends
-# late in the SAE pulse.
-FLIPPED = {("latch_n", "below"), ("latch_n", "above")}
+FLIPPED = {("core_b", "below"), ("core_b", "above")}
 PORTS = ["BL", "BLB", "SAE", "RST_N", "Q", "VDD", "VSS"]
+
+# The strips that carry outn, outp, x1 or x2 get a tie at each end, and the
+# SAE and tail straps are drawn symmetric about the centre. With one tie
+# a strip, outn saw 1.7 fF more to the rails than outp (41 mV of offset
+# at tt, extracted).
+BOTH_TIES = {"core_a", "core_b", "reset", "latch_p", "logic_n1"}
+CENTRED   = ["SAE", "tail"]
+TOP_PORTS = ["BL", "BLB"]    # run up to the top edge, towards the array
 
 
 # ==================================================================
@@ -124,7 +131,7 @@ def pitch(length):
     return tech.CONT_SIZE + 2 * CONT_GATE + length
 
 
-def place(kind, length, islands):
+def place(kind, length, islands, both=False):
     """Columns (x, net, W) and gates (x, net, W, L) of a strip, from x = 0."""
     columns, gates, boxes = [], [], []
     x = 0.0
@@ -147,6 +154,10 @@ def place(kind, length, islands):
         x += COLUMN_END
         boxes.append((left, x, width))
         x += ISLAND_GAP
+    if both:
+        x += (TIE_GAP_N if kind == "n" else TIE_GAP_P) - ISLAND_GAP
+        columns.append((x + TIE_WIDTH / 2, rail, tie_height, "tie"))
+        x += TIE_WIDTH + ISLAND_GAP
     return columns, gates, boxes, x - ISLAND_GAP
 
 
@@ -189,9 +200,9 @@ def spans(points, centre, trunked):
     for net in extent:
         if net in trunked:
             low, high = extent[net]
-            x = centre + TRUNKS[net]
-            extent[net] = (min(low, x), max(high, x))
-    for first, second in PAIRS:
+            xs = [centre + x for x in TRUNKS[net]]
+            extent[net] = (min([low] + xs), max([high] + xs))
+    for first, second in PAIRS + [(net, net) for net in CENTRED]:
         if first in extent and second in extent:
             (a, b), (c, d) = extent[first], extent[second]
             low = min(a, 2 * centre - d, c, 2 * centre - b)
@@ -226,7 +237,7 @@ def strap(cell, layer, low, high, y):
 
 def draw_strip(cell, strip, x0, y0, centre, trunked, vias):
     name, kind, length, islands = strip
-    columns, gates, boxes, _ = place(kind, length, islands)
+    columns, gates, boxes, span = place(kind, length, islands, name in BOTH_TIES)
     tallest = max(width for _, _, width in boxes)
 
     below = spans([(x0 + x, net) for x, net, _, _ in columns], centre, trunked)
@@ -275,7 +286,7 @@ def draw_strip(cell, strip, x0, y0, centre, trunked, vias):
 
     p_box = None
     if kind == "p":
-        p_box = (x0, base, x0 + boxes[-1][1], base + max(tallest, TIE_MIN))
+        p_box = (x0, base, x0 + span, base + max(tallest, TIE_MIN))
     return y_of_top(high_y, base + tallest), p_box
 
 
@@ -285,13 +296,13 @@ def y_of_top(high_y, island_top):
 
 def build():
     cell = gdstk.Cell("sense_amp")
-    widths = [place(kind, length, islands)[3] for _, kind, length, islands in STRIPS]
+    widths = [place(kind, length, islands, name in BOTH_TIES)[3] for name, kind, length, islands in STRIPS]
     span = max(widths)
     centre = tech.snap(span / 2)
 
     counts = {}
-    for _, kind, length, islands in STRIPS:
-        columns, gates, _, _ = place(kind, length, islands)
+    for name, kind, length, islands in STRIPS:
+        columns, gates, _, _ = place(kind, length, islands, name in BOTH_TIES)
         for net in {net for _, net, _, _ in columns} | {net for _, net, _, _ in gates}:
             counts[net] = counts.get(net, 0) + 1
     trunked = {net for net, count in counts.items() if count > 1} | set(PORTS)
@@ -319,18 +330,37 @@ def build():
          right, max(box[3] for box in wells) + NWELL_ACTIV)
 
     # trunks and port labels
+    top_edge = y - STRIP_SPACE
+    reach = {net: (min(ys), max(ys)) for net, ys in vias.items()}
+    for pair in TRUNK_ORDER[1:]:
+        if all(net in reach for net in pair):
+            low = min(reach[net][0] for net in pair)
+            high = max(reach[net][1] for net in pair)
+            for net in pair:
+                reach[net] = (low, high)
     for net, ys in vias.items():
-        x = centre + TRUNKS[net]
-        low, high = min(ys), max(ys)
+        low, high = reach[net]
+        if net in TOP_PORTS:
+            high = top_edge - VIA_END
         if high - low + 2 * VIA_END < STRAP_MIN:
             middle = (low + high) / 2
             low, high = middle - STRAP_MIN / 2 + VIA_END, middle + STRAP_MIN / 2 - VIA_END
-        rect(cell, tech.METAL3, x - STRAP / 2, low - VIA_END, x + STRAP / 2, high + VIA_END)
-        for y_via in ys:
-            square(cell, tech.VIA2, x, y_via, tech.VIA1_SIZE)
-        if net in PORTS:
+        for offset in TRUNKS[net]:
+            rect(cell, tech.METAL3, centre + offset - STRAP / 2, low - VIA_END,
+                 centre + offset + STRAP / 2, high + VIA_END)
+            for y_via in ys:
+                square(cell, tech.VIA2, centre + offset, y_via, tech.VIA1_SIZE)
+        x = centre + TRUNKS[net][0]
+        if net in TOP_PORTS:
+            tech.label(cell, tech.METAL3, net, x, high)
+        elif net in PORTS:
             tech.label(cell, tech.METAL3, net, x, ys[0])
     return cell
+
+
+def size(cell):
+    (left, bottom), (right, top) = cell.bounding_box()
+    return right - left, top - bottom
 
 
 def main():
@@ -338,8 +368,10 @@ def main():
     target.parent.mkdir(parents=True, exist_ok=True)
     cell = build()
     tech.write(cell, str(target))
-    (left, bottom), (right, top) = cell.bounding_box()
-    print(f"sense_amp: {right - left:.2f} x {top - bottom:.2f} um = {(right - left) * (top - bottom):.1f} um2, {target}")
+    width, height = size(cell)
+    pitch = array16x16.PITCH_X
+    print(f"sense_amp: {width:.2f} x {height:.2f} um, {width / pitch:.2f} column pitches "
+          f"of {pitch:.2f} um wide (two tiers fit within {2 * pitch:.2f} um), {target}")
 
 
 if __name__ == "__main__":
