@@ -63,6 +63,9 @@ XQL ql q vdd 0 sg13g2_inv_1
 * which every tran leaves alone; each decision is carried across as a
 * shell variable because a vector stays in the plot that made it. An offset within 1% of either edge
 * means the search was too narrow, so it ends the run with an error.
+* Q is read at 5 ns, after SAE has fallen, as the output latch holds it.
+* Read at 3 ns with SAE still high, a slow 1 near the threshold counted
+* as a 0 and moved the extracted offset by +14 mV at ss.
 
 .control
 setplot const
@@ -81,7 +84,7 @@ while step < 13
   end
   alter @vbl[pwl] = [ 0 -$&dropbl 3.3e-9 -$&dropbl 3.4e-9 -$&dropbl ]
   alter @vblb[pwl] = [ 0 -$&dropblb 3.3e-9 -$&dropblb 3.4e-9 -$&dropblb ]
-  tran 5p 3n 0 20p
+  tran 5p 5n 0 20p
   let out = v(q)[length(v(q)) - 1] - v(vdd)[length(v(vdd)) - 1] / 2
   set decided = "$&out"
   setplot const

@@ -23,7 +23,7 @@ from layout.tech import rect, square  # noqa: E402
 
 CONT_GATE    = 0.14    # contact to gate, above Cnt.f
 COLUMN_END   = 0.15    # island end beyond a contact column centre
-ISLAND_GAP   = 0.40
+ISLAND_GAP   = 0.30
 BAR          = 0.21    # Metal1 over a contact column
 BAR_END      = 0.05    # M1.c1
 GATE_PAD     = 0.31    # Metal1 over a gate contact, for M1.d
@@ -51,11 +51,12 @@ assert GATE_PAD * GATE_PAD >= tech.METAL1_AREA, "gate pad below the Metal1 minim
 # Strips
 # ==================================================================
 # An island is (W, [node, gate, node, gate, ..., node]) and its gates take
-# the strip's L, or (W, [...], L) for an island of its own length. Strips
-# are listed bottom to top. The pair sits at the top, where BL and BLB
-# come down from the array, and the NOR stages that outn and outp drive
-# sit next to the latch, so that the nets that move on every fire stay
-# short.
+# the strip's L, or (W, [...], L) for an island of its own length. A gate
+# given as (net, L) has its own length. Strips are listed bottom to top.
+# The pair sits at the top, where BL and BLB come down from the array.
+# The set and reset inverters sit in the middle of logic_n and reset, so
+# that the outn and outp straps stay short, and logic_p is placed below
+# logic_n, off the path of the outn and outp trunks.
 #
 # The input pair and the NMOS latch are cross quads: each device has one
 # finger in each of two strips, on opposite sides of the column centre,
@@ -64,37 +65,35 @@ assert GATE_PAD * GATE_PAD >= tech.METAL1_AREA, "gate pad below the Metal1 minim
 # net of a pair lies next to the island in one strip and at the channel
 # edge in the other.
 
+PAIR_FINGER  = 1.00
+LATCH_FINGER = 1.60
+
 TAIL    = (0.30, ["tail", "SAE", "VSS"], 0.13)
-CORE_A  = [(1.25, ["x1", "outp", "outn"]),
-           (0.75, ["x1", "BL", "tail", "BLB", "x2"]),
-           (1.25, ["outp", "outn", "x2"]),
+CORE_A  = [(LATCH_FINGER, ["x1", "outp", "outn"]),
+           (PAIR_FINGER, ["x1", "BL", "tail", "BLB", "x2"]),
+           (LATCH_FINGER, ["outp", "outn", "x2"]),
            TAIL]
 CORE_B  = [(TAIL[0], TAIL[1][::-1], TAIL[2]),
-           (1.25, ["x2", "outn", "outp"]),
-           (0.75, ["x2", "BLB", "tail", "BL", "x1"]),
-           (1.25, ["outn", "outp", "x1"])]
+           (LATCH_FINGER, ["x2", "outn", "outp"]),
+           (PAIR_FINGER, ["x2", "BLB", "tail", "BL", "x1"]),
+           (LATCH_FINGER, ["outn", "outp", "x1"])]
 
 STRIPS = [
-    # name       type  L     islands
-    ("logic_n2", "n",  0.13, [(0.50, ["qi", "reset", "VSS", "set", "qi_n"]),
-                              (0.30, ["qi_n", "qi", "VSS", "qi_n", "qi", "clear", "VSS", "RST_N", "clear"]),
-                              (0.50, ["VSS", "qi_n", "Q"])]),
-    ("logic_n1", "n",  0.13, [(0.30, ["set", "qi", "VSS", "outn", "set"]),
-                              (0.30, ["reset", "outp", "VSS", "qi_n", "reset"])]),
-    ("logic_p2", "p",  0.13, [(0.60, ["clear", "RST_N", "VDD"]),
-                              (0.45, ["VDD", "qi_n", "ms2", "clear", "ms1", "reset", "qi"], 0.18),
-                              (0.80, ["VDD", "qi", "mr1"], 0.18),
-                              (0.80, ["mr1", "set", "qi_n"])]),
-    ("logic_p1", "p",  0.13, [(1.20, ["set", "qi", "ma"]),
-                              (0.60, ["ma", "outn", "VDD", "outp", "mb"]),
-                              (1.20, ["mb", "qi_n", "reset"]),
-                              (1.00, ["VDD", "qi_n", "Q"])]),
-    ("latch_p",  "p",  0.50, [(0.30, ["outn", "outp", "VDD", "outn", "outp"]),
-                              (0.30, ["outp", "outn", "VDD", "outp", "outn"])]),
-    ("reset",    "p",  0.13, [(0.60, ["outn", "SAE", "VDD", "SAE", "outp"]),
-                              (0.50, ["x1", "SAE", "VDD", "SAE", "x2"])]),
-    ("core_b",   "n",  0.26, CORE_B),
-    ("core_a",   "n",  0.26, CORE_A),
+    # name      type  L     islands
+    ("logic_p", "p",  0.13, [(0.60, ["clear", "RST_N", "VDD"]),
+                             (0.45, ["VDD", "qi_n", "ms2", "clear", "ms1", "reset", "qi"], 0.18),
+                             (1.00, ["Q", "qi_n", "VDD", ("qi", 0.18), "mr1", "set", "qi_n"])]),
+    ("logic_n", "n",  0.13, [(0.30, ["clear", "RST_N", "VSS", "clear", "qi", "qi_n", "VSS", "qi", "qi_n"]),
+                             (0.40, ["set", "outn", "VSS", "outp", "reset"]),
+                             (0.90, ["qi", "reset", "VSS", "set", "qi_n"]),
+                             (0.50, ["VSS", "qi_n", "Q"])]),
+    ("latch_p", "p",  0.50, [(0.30, ["outn", "outp", "VDD", "outn", "outp"]),
+                             (0.30, ["outp", "outn", "VDD", "outp", "outn"])]),
+    ("reset",   "p",  0.13, [(0.60, ["outn", "SAE", "VDD", "SAE", "outp"]),
+                             (1.40, ["set", "outn", "VDD", "outp", "reset"], 0.18),
+                             (0.50, ["x1", "SAE", "VDD", "SAE", "x2"])]),
+    ("core_b",  "n",  0.26, CORE_B),
+    ("core_a",  "n",  0.26, CORE_A),
 ]
 
 # Trunk x from the column centre; the pairs sit mirrored, and both trunks
@@ -111,14 +110,18 @@ for index, pair in enumerate(TRUNK_ORDER[1:], start=1):
             TRUNKS.setdefault(net, []).append(sign * index * TRUNK_PITCH)
 PAIRS = [("outn", "outp"), ("x1", "x2"), ("BL", "BLB")]
 
-FLIPPED = {("core_b", "below"), ("core_b", "above")}
+# The gate channel of logic_n is flipped too, which puts outp next to its
+# island against outn in latch_p and reset. It took the nominal offset
+# from -11.0 to +2.3 mV at ff, extracted.
+FLIPPED = {("core_b", "below"), ("core_b", "above"), ("logic_n", "above")}
 PORTS = ["BL", "BLB", "SAE", "RST_N", "Q", "VDD", "VSS"]
 
 # The strips that carry outn, outp, x1 or x2 get a tie at each end, and the
 # SAE and tail straps are drawn symmetric about the centre. With one tie
 # a strip, outn saw 1.7 fF more to the rails than outp (41 mV of offset
-# at tt, extracted).
-BOTH_TIES = {"core_a", "core_b", "reset", "latch_p", "logic_n1"}
+# at tt, extracted). logic_n has room for one tie only, and there outn
+# and outp reach nothing but the gates of the set and reset inverters.
+BOTH_TIES = {"core_a", "core_b", "reset", "latch_p"}
 CENTRED   = ["SAE", "tail"]
 TOP_PORTS = ["BL", "BLB"]    # run up to the top edge, towards the array
 
@@ -147,10 +150,11 @@ def place(kind, length, islands, both=False):
         for index, net in enumerate(nodes):
             if index % 2 == 0:
                 columns.append((x, net, width, "column"))
-            else:
-                x += pitch(gate_length) / 2
-                gates.append((x, net, width, gate_length))
-                x += pitch(gate_length) / 2
+                continue
+            net, gate = net if isinstance(net, tuple) else (net, gate_length)
+            x += pitch(gate) / 2
+            gates.append((x, net, width, gate))
+            x += pitch(gate) / 2
         x += COLUMN_END
         boxes.append((left, x, width))
         x += ISLAND_GAP
@@ -312,22 +316,27 @@ def build():
 
     vias, wells = {}, []
     y = 0.0
-    previous = "n"
+    previous = STRIPS[0][1]
     for strip, width in zip(STRIPS, widths):
         if strip[1] != previous:
             y += WELL_SPACE
             previous = strip[1]
+            if strip[1] == "p":
+                wells.append([])
         x0 = tech.snap(centre - width / 2)
         top, p_box = draw_strip(cell, strip, x0, y, centre, trunked, vias)
         if p_box:
-            wells.append(p_box)
+            if not wells:
+                wells.append([])
+            wells[-1].append(p_box)
         y = top + STRIP_SPACE + VIA_END
 
-    # one NWell over the PMOS strips and their ties
-    left = min(box[0] for box in wells) - NWELL_ACTIV
-    right = max(box[2] for box in wells) + NWELL_ACTIV
-    rect(cell, tech.NWELL, left, min(box[1] for box in wells) - NWELL_ACTIV,
-         right, max(box[3] for box in wells) + NWELL_ACTIV)
+    # one NWell over each run of PMOS strips
+    for boxes in wells:
+        rect(cell, tech.NWELL, min(box[0] for box in boxes) - NWELL_ACTIV,
+             min(box[1] for box in boxes) - NWELL_ACTIV,
+             max(box[2] for box in boxes) + NWELL_ACTIV,
+             max(box[3] for box in boxes) + NWELL_ACTIV)
 
     # trunks and port labels
     top_edge = y - STRIP_SPACE
