@@ -65,8 +65,8 @@ assert GATE_PAD * GATE_PAD >= tech.METAL1_AREA, "gate pad below the Metal1 minim
 # net of a pair lies next to the island in one strip and at the channel
 # edge in the other.
 
-PAIR_FINGER  = 1.00
-LATCH_FINGER = 1.60
+PAIR_FINGER  = 1.20
+LATCH_FINGER = 2.00
 
 TAIL    = (0.30, ["tail", "SAE", "VSS"], 0.13)
 CORE_A  = [(LATCH_FINGER, ["x1", "outp", "outn"]),
@@ -80,9 +80,9 @@ CORE_B  = [(TAIL[0], TAIL[1][::-1], TAIL[2]),
 
 STRIPS = [
     # name      type  L     islands
-    ("logic_p", "p",  0.13, [(0.60, ["clear", "RST_N", "VDD"]),
-                             (0.45, ["VDD", "qi_n", "ms2", "clear", "ms1", "reset", "qi"], 0.18),
-                             (1.00, ["Q", "qi_n", "VDD", ("qi", 0.18), "mr1", "set", "qi_n"])]),
+    ("logic_p", "p",  0.13, [(1.00, ["qi_n", "set", "mr1", ("qi", 0.18), "VDD", "qi_n", "Q"]),
+                             (0.45, ["qi", "reset", "ms1", "clear", "ms2", "qi_n", "VDD"], 0.18),
+                             (0.60, ["VDD", "RST_N", "clear"])]),
     ("logic_n", "n",  0.13, [(0.30, ["clear", "RST_N", "VSS", "clear", "qi", "qi_n", "VSS", "qi", "qi_n"]),
                              (0.40, ["set", "outn", "VSS", "outp", "reset"]),
                              (0.90, ["qi", "reset", "VSS", "set", "qi_n"]),
@@ -99,15 +99,29 @@ STRIPS = [
 # Trunk x from the column centre; the pairs sit mirrored, and both trunks
 # of a pair span the same height. SAE rises on both sides, because it
 # moves during the decision and one trunk coupled 0.4 fF more into outn
-# than into outp.
+# than into outp. A slot holds nets of the logic strips below and of the
+# core above, which never meet. The slots either side of outn and outp
+# stay empty. With trunks there at the minimum space, outn carried 6.5 fF
+# to the rails and 2.8 fF to BL, and 19.9 fF of wiring in all against
+# 15.9 fF now.
 TRUNK_PITCH = 0.42
-TRUNK_ORDER = ["tail", ("x1", "x2"), ("BL", "BLB"), ("outn", "outp"), ("VSS", "VDD"),
-               ("set", "reset"), ("qi", "qi_n"), ("SAE", "SAE"), ("clear", "RST_N"), ("Q", None)]
+TRUNK_SLOTS = [["tail"],
+               [("x1", "x2"), ("Q", None)],
+               [("BL", "BLB"), ("clear", "RST_N")],
+               [],
+               [("outn", "outp")],
+               [],
+               [("VSS", "VDD")],
+               [("set", "reset")],
+               [("SAE", "SAE")],
+               [("qi", "qi_n")]]
+TRUNK_PAIRS = [pair for slot in TRUNK_SLOTS[1:] for pair in slot]
 TRUNKS = {"tail": [0.0]}
-for index, pair in enumerate(TRUNK_ORDER[1:], start=1):
-    for sign, net in zip((-1, 1), pair):
-        if net:
-            TRUNKS.setdefault(net, []).append(sign * index * TRUNK_PITCH)
+for index, slot in enumerate(TRUNK_SLOTS[1:], start=1):
+    for pair in slot:
+        for sign, net in zip((-1, 1), pair):
+            if net:
+                TRUNKS.setdefault(net, []).append(sign * index * TRUNK_PITCH)
 PAIRS = [("outn", "outp"), ("x1", "x2"), ("BL", "BLB")]
 
 # The gate channel of logic_n is flipped too, which puts outp next to its
@@ -341,12 +355,13 @@ def build():
     # trunks and port labels
     top_edge = y - STRIP_SPACE
     reach = {net: (min(ys), max(ys)) for net, ys in vias.items()}
-    for pair in TRUNK_ORDER[1:]:
+    for pair in TRUNK_PAIRS:
         if all(net in reach for net in pair):
             low = min(reach[net][0] for net in pair)
             high = max(reach[net][1] for net in pair)
             for net in pair:
                 reach[net] = (low, high)
+    drawn = []
     for net, ys in vias.items():
         low, high = reach[net]
         if net in TOP_PORTS:
@@ -355,6 +370,12 @@ def build():
             middle = (low + high) / 2
             low, high = middle - STRAP_MIN / 2 + VIA_END, middle + STRAP_MIN / 2 - VIA_END
         for offset in TRUNKS[net]:
+            for other, x_other, low_other, high_other in drawn:
+                if (other != net and abs(x_other - offset) < 1e-6
+                        and low - VIA_END < high_other + VIA_END + STRAP_SPACE
+                        and low_other - VIA_END < high + VIA_END + STRAP_SPACE):
+                    raise SystemExit(f"sense_amp: trunks of {other} and {net} meet at x = {offset:+.2f}")
+            drawn.append((net, offset, low, high))
             rect(cell, tech.METAL3, centre + offset - STRAP / 2, low - VIA_END,
                  centre + offset + STRAP / 2, high + VIA_END)
             for y_via in ys:

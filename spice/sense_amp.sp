@@ -12,21 +12,21 @@
 XNT tail SAE VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=2
 
 * input pair
-* Two fingers of 1.0 um, one in each core strip. Every fire refills the
+* Two fingers of 1.2 um, one in each core strip. Every fire refills the
 * pair's channel charge from x1, x2 and tail, so the area is set by the
-* offset row. At 1.5 um with a 2.5 um latch the drawn amplifier missed
-* the row at ff, and 2.4 um with a 4.0 um latch cost 7 fJ a fire more
-* for margin the row does not need. L = 0.26 um halves the fixed length
-* mismatch against 0.13 um.
-XNI1 x1 BL  tail VSS sg13_lv_nmos w=2.00u l=0.26u ng=2
-XNI2 x2 BLB tail VSS sg13_lv_nmos w=2.00u l=0.26u ng=2
+* offset row. Lighter outn and outp wiring raised the offset, and
+* 2.0 um with a 3.2 um latch gave 14.1 mV at ff, 2.2/3.6 um 12.5 mV.
+* 2.4/4.0 um keeps 10.6 mV for 3.5 fJ a fire more. L = 0.26 um halves
+* the fixed length mismatch against 0.13 um.
+XNI1 x1 BL  tail VSS sg13_lv_nmos w=2.40u l=0.26u ng=2
+XNI2 x2 BLB tail VSS sg13_lv_nmos w=2.40u l=0.26u ng=2
 
 * cross-coupled pair
 * The NMOS half turns on while the pair has gained little at a common
 * mode near VDD, so its mismatch reaches the input about doubled, and
 * it stays larger than the pair.
-XNL1 outn outp x1  VSS sg13_lv_nmos w=3.20u l=0.26u ng=2
-XNL2 outp outn x2  VSS sg13_lv_nmos w=3.20u l=0.26u ng=2
+XNL1 outn outp x1  VSS sg13_lv_nmos w=4.00u l=0.26u ng=2
+XNL2 outp outn x2  VSS sg13_lv_nmos w=4.00u l=0.26u ng=2
 XPL1 outn outp VDD VDD sg13_lv_pmos w=0.60u l=0.50u ng=2
 XPL2 outp outn VDD VDD sg13_lv_pmos w=0.60u l=0.50u ng=2
 
