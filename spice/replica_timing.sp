@@ -25,46 +25,62 @@ XPA7 acc_7 acc_6 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XNA8 acc_8 acc_7 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPA8 acc_8 acc_7 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 
-* WLEN = delayed ACC and RST_N
+* WLEN = delayed ACC and RST_N, cut by the read done
 * RST_N enters after the delay, so that a reset in a write drops the word
 * line at once and the address flops can be cleared behind it.
-XNW1 wlen_n acc_8 mw1 VSS sg13_lv_nmos w=0.60u l=0.13u
-XNW2 mw1    RST_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-XPW1 wlen_n acc_8 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XPW2 wlen_n RST_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XNW3 WLEN   wlen_n VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+* A read closes the word line from rdone_n, one stage ahead of SAE, and
+* sae_n holds it closed once rdone_n returns with ACC. The eight stages
+* stay on the rising edge only. Closing from sae_n alone let the bitline
+* fall to 60 mV at tt before the word line was off.
+XNW1 wlen_n acc_8   mw1 VSS sg13_lv_nmos w=0.90u l=0.13u
+XNW2 mw1    RST_N   mw2 VSS sg13_lv_nmos w=0.90u l=0.13u
+XNW4 mw2    sae_n   mw3 VSS sg13_lv_nmos w=0.90u l=0.13u
+XNW5 mw3    rdone_n VSS VSS sg13_lv_nmos w=0.90u l=0.13u
+XPW1 wlen_n acc_8   VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPW2 wlen_n RST_N   VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPW4 wlen_n sae_n   VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+XPW5 wlen_n rdone_n VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+XNW3 WLEN   wlen_n VSS VSS sg13_lv_nmos w=2.00u l=0.13u
 XPW3 WLEN   wlen_n VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 
 * replica word-line driver, a copy of wl_driver selected by RD
-XNR1 rsel_n RD   nr1 VSS sg13_lv_nmos w=0.60u l=0.13u
-XNR2 nr1    VDD  nr2 VSS sg13_lv_nmos w=0.60u l=0.13u
-XNR3 nr2    WLEN VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-XPR1 rsel_n RD   VDD VDD sg13_lv_pmos w=0.50u l=0.13u
-XPR2 rsel_n VDD  VDD VDD sg13_lv_pmos w=0.50u l=0.13u
-XPR3 rsel_n WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+* RWL starts from acc_8, two stages and the WLEN net ahead of the data
+* word line. That lead cancels most of the detector-to-SAE delay, so the
+* split at SAE is set by the four replica cells. From WLEN the split was
+* 0.8 V at tt, and from acc_6 it fell to 50 mV.
+XNR1 rsel_n RD    nr1 VSS sg13_lv_nmos w=0.60u l=0.13u
+XNR2 nr1    sae_n nr2 VSS sg13_lv_nmos w=0.60u l=0.13u
+XNR3 nr2    acc_8 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XPR1 rsel_n RD    VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+XPR2 rsel_n sae_n VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+XPR3 rsel_n acc_8 VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPRD RWL rsel_n VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=2
 XNRD RWL rsel_n VSS VSS sg13_lv_nmos w=0.80u l=0.13u
 XNRP rcl VSS RWL VDD sg13_lv_pmos w=1.10u l=0.26u
 XNRC rcl RD  VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 
-* RBL precharge, on whenever RWL is low
+* RBL precharge, off while RWL is up or ACC is high
 * Its gate follows the driver's input, not RWL itself: on RWL it stayed on
-* through the first half of the rise and fought the replica cells.
-XNRS rwl_on rsel_n VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XPRS rwl_on rsel_n VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XPRB RBL rwl_on VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+* through the first half of the rise and fought the replica cells. ACC
+* keeps RBL low until the logic has cleared it, so that DONE cannot end
+* before ACC falls now that RWL closes at SAE.
+XNRS rbl_hold rsel_n ms1 VSS sg13_lv_nmos w=0.40u l=0.13u
+XNRT ms1      acc_1  VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XPRS rbl_hold rsel_n VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPRT rbl_hold acc_1  VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPRB RBL rbl_hold VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 
-* detector, a balanced inverter tripping near VDD/2 (vth table: both near 0.45 V at L = 0.13 um)
-XNDT det RBL VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XPDT det RBL VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+* detector, skewed to trip high and rise fast (vth table)
+XNDT det RBL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPDT det RBL VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 
-* read done: det and RD and ACC
-XNS1 rdone_n det mrs1 VSS sg13_lv_nmos w=0.60u l=0.13u
-XNS2 mrs1    RD  mrs2 VSS sg13_lv_nmos w=0.60u l=0.13u
-XNS3 mrs2    ACC VSS  VSS sg13_lv_nmos w=0.60u l=0.13u
-XPS1 rdone_n det VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XPS2 rdone_n RD  VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XPS3 rdone_n ACC VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+* read done: det and ACC
+* RD is left out because RBL falls only in a read, and the NAND2 is a
+* stack shorter on the path to SAE.
+XNS1 rdone_n det mrs1 VSS sg13_lv_nmos w=1.00u l=0.13u
+XNS2 mrs1    ACC VSS  VSS sg13_lv_nmos w=1.00u l=0.13u
+XPS1 rdone_n det VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPS2 rdone_n ACC VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 
 * write done: CLK low and WEQ and ACC
 XNCK clk_n CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u
@@ -85,9 +101,9 @@ XPD2 DONE wdone_n VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 * SAE latch, set by the read done and cleared while CLK or RST_N is low
 * RST_N clears it as well, because the amplifiers' set line holds Q at 1
 * for as long as SAE stays high after a read.
-XNE1 sae_i rdone_n me1 VSS sg13_lv_nmos w=0.50u l=0.13u
-XNE2 me1   sae_b   VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-XPE1 sae_i rdone_n VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+XNE1 sae_i rdone_n me1 VSS sg13_lv_nmos w=1.00u l=0.13u
+XNE2 me1   sae_b   VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+XPE1 sae_i rdone_n VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 XPE2 sae_i sae_b   VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 XNE3 sae_b CLK     me2 VSS sg13_lv_nmos w=0.75u l=0.13u
 XNE4 me2   sae_i   me3 VSS sg13_lv_nmos w=0.75u l=0.13u
@@ -96,11 +112,15 @@ XPE3 sae_b CLK     VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 XPE4 sae_b sae_i   VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 XPE7 sae_b RST_N   VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 
-* SAE buffer into 16 tails, about 50 fF: 60 ps at tt (delay table, inv_x2 at half the load)
-XNE5 sae_n sae_i VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-XPE5 sae_n sae_i VDD VDD sg13_lv_pmos w=1.00u l=0.13u
-XNE6 SAE   sae_n VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-XPE6 SAE   sae_n VDD VDD sg13_lv_pmos w=4.00u l=0.13u
+* SAE buffer, stage effort near 4 by logical effort
+* The load is taken as 16 amplifiers of 2.8 um of gate each (tail and four
+* reset PMOS) and 15 fF of wire, about 70 fF. A resized amplifier needs only
+* XNE5, XPE5, XNE6 and XPE6 scaled with it; sae_n also drives the WLEN and
+* RWL gates.
+XNE5 sae_n sae_i VSS VSS sg13_lv_nmos w=1.20u l=0.13u
+XPE5 sae_n sae_i VDD VDD sg13_lv_pmos w=2.40u l=0.13u
+XNE6 SAE   sae_n VSS VSS sg13_lv_nmos w=3.00u l=0.13u
+XPE6 SAE   sae_n VDD VDD sg13_lv_pmos w=6.00u l=0.13u
 
 * WR = WEQ and (ACC or WLEN) and PRE_N, so the drivers hold until the word
 * line closes, and start only once the precharge is off
