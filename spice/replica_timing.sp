@@ -25,35 +25,28 @@ XPA7 acc_7 acc_6 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XNA8 acc_8 acc_7 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPA8 acc_8 acc_7 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 
-* WLEN = delayed ACC and RST_N, cut by the read done
+* WLEN = delayed ACC and RST_N
 * RST_N enters after the delay, so that a reset in a write drops the word
 * line at once and the address flops can be cleared behind it.
-* A read closes the word line from rdone_n, one stage ahead of SAE, and
-* sae_n holds it closed once rdone_n returns with ACC. The eight stages
-* stay on the rising edge only. Closing from sae_n alone let the bitline
-* fall to 60 mV at tt before the word line was off.
-XNW1 wlen_n acc_8   mw1 VSS sg13_lv_nmos w=0.90u l=0.13u
-XNW2 mw1    RST_N   mw2 VSS sg13_lv_nmos w=0.90u l=0.13u
-XNW4 mw2    sae_n   mw3 VSS sg13_lv_nmos w=0.90u l=0.13u
-XNW5 mw3    rdone_n VSS VSS sg13_lv_nmos w=0.90u l=0.13u
-XPW1 wlen_n acc_8   VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XPW2 wlen_n RST_N   VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XPW4 wlen_n sae_n   VDD VDD sg13_lv_pmos w=1.20u l=0.13u
-XPW5 wlen_n rdone_n VDD VDD sg13_lv_pmos w=1.20u l=0.13u
-XNW3 WLEN   wlen_n VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+XNW1 wlen_n acc_8 mw1 VSS sg13_lv_nmos w=0.60u l=0.13u
+XNW2 mw1    RST_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XPW1 wlen_n acc_8 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XPW2 wlen_n RST_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNW3 WLEN   wlen_n VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XPW3 WLEN   wlen_n VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 
 * replica word-line driver, a copy of wl_driver selected by RD
-* RWL starts from acc_8, two stages and the WLEN net ahead of the data
-* word line. That lead cancels most of the detector-to-SAE delay, so the
-* split at SAE is set by the four replica cells. From WLEN the split was
-* 0.8 V at tt, and from acc_6 it fell to 50 mV.
+* RWL starts from acc_6, four stages and the WLEN net ahead of the data
+* word lines. The lead takes up most of the detector-to-SAE delay, so
+* that the split at SAE follows the replica cells rather than the logic.
+* Started from WLEN the split was 0.8 V at tt, and from acc_8 0.26 V.
+* sae_n closes RWL at SAE.
 XNR1 rsel_n RD    nr1 VSS sg13_lv_nmos w=0.60u l=0.13u
 XNR2 nr1    sae_n nr2 VSS sg13_lv_nmos w=0.60u l=0.13u
-XNR3 nr2    acc_8 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XNR3 nr2    acc_6 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XPR1 rsel_n RD    VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPR2 rsel_n sae_n VDD VDD sg13_lv_pmos w=0.50u l=0.13u
-XPR3 rsel_n acc_8 VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+XPR3 rsel_n acc_6 VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPRD RWL rsel_n VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=2
 XNRD RWL rsel_n VSS VSS sg13_lv_nmos w=0.80u l=0.13u
 XNRP rcl VSS RWL VDD sg13_lv_pmos w=1.10u l=0.26u
@@ -115,8 +108,7 @@ XPE7 sae_b RST_N   VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 * SAE buffer, stage effort near 4 by logical effort
 * The load is taken as 16 amplifiers of 2.8 um of gate each (tail and four
 * reset PMOS) and 15 fF of wire, about 70 fF. A resized amplifier needs only
-* XNE5, XPE5, XNE6 and XPE6 scaled with it; sae_n also drives the WLEN and
-* RWL gates.
+* XNE5, XPE5, XNE6 and XPE6 scaled with it.
 XNE5 sae_n sae_i VSS VSS sg13_lv_nmos w=1.20u l=0.13u
 XPE5 sae_n sae_i VDD VDD sg13_lv_pmos w=2.40u l=0.13u
 XNE6 SAE   sae_n VSS VSS sg13_lv_nmos w=3.00u l=0.13u
