@@ -26,6 +26,9 @@ XNA8 acc_8 acc_7 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPA8 acc_8 acc_7 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 
 * WLEN = delayed ACC and RST_N
+* A read also ends through ACC, not at SAE. Closed at SAE, the word line
+* never reached its clamp level (175 mV below VDD at tt), and the
+* underdrive rows judge the level held in the 0.4 ns before WLEN falls.
 * RST_N enters after the delay, so that a reset in a write drops the word
 * line at once and the address flops can be cleared behind it.
 XNW1 wlen_n acc_8 mw1 VSS sg13_lv_nmos w=0.60u l=0.13u
@@ -39,7 +42,8 @@ XPW3 WLEN   wlen_n VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 * RWL starts from acc_6, four stages and the WLEN net ahead of the data
 * word lines. The lead takes up most of the detector-to-SAE delay, so
 * that the split at SAE follows the replica cells rather than the logic.
-* Started from WLEN the split was 0.8 V at tt, and from acc_8 0.26 V.
+* Started from WLEN the split was 0.8 V at tt, and from acc_8 0.26 V
+* (sense slice).
 * sae_n closes RWL at SAE.
 XNR1 rsel_n RD    nr1 VSS sg13_lv_nmos w=0.60u l=0.13u
 XNR2 nr1    sae_n nr2 VSS sg13_lv_nmos w=0.60u l=0.13u
