@@ -77,17 +77,30 @@ class Run:
 
     def printed(self, bench, corner):
         """Figures that a bench printed at one corner, read from its log."""
-        folders = sorted((self.folder / "spec" / bench).glob(f"{corner}*"), key=lambda path: len(path.name))
-        logs = [folder / name for folder in folders[:1] for name in ("command.log", "run.log")
-                if (folder / name).is_file()]
-        if not logs:
-            return None
-        figures = {}
-        for line in logs[0].read_text(errors="replace").splitlines():
-            match = re.match(r"^([a-z_0-9]+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", line.strip())
-            if match:
-                figures[match[1]] = float(match[2])
-        return figures
+        folders = sorted((self.folder / "spec" / bench).glob(f"{corner}*"), key=lambda path: (len(path.name), path.name))
+        return log_figures(folders[0]) if folders else None
+
+    def samples(self, bench, corner, name):
+        """One figure from every mismatch sample of a bench at one corner."""
+        values = []
+        for folder in sorted((self.folder / "spec" / bench).glob(f"{corner}_sample_*")):
+            figures = log_figures(folder)
+            if figures is None or name not in figures:
+                raise TableError(f"{folder}: no {name} in its log")
+            values.append(figures[name])
+        return values
+
+
+def log_figures(folder):
+    logs = [folder / name for name in ("command.log", "run.log") if (folder / name).is_file()]
+    if not logs:
+        return None
+    figures = {}
+    for line in logs[0].read_text(errors="replace").splitlines():
+        match = re.match(r"^([a-z_0-9]+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
 
 
 def text(values, digits, worst=max):
@@ -237,8 +250,67 @@ def area_table():
 # Output
 # ==================================================================
 
+def read_path_table(run):
+    """Split at SAE against the amplifier offset that the sense bench finds beside the same read."""
+    rows = []
+    for corner in CORNERS:
+        figures = run.printed("pattern", corner) or {}
+        offsets = run.samples("sense", corner, "offset_mv")
+        margins = run.samples("sense", corner, "margin_mv")
+        split = run.samples("sense", corner, "split_mv")
+        rows.append([f"{corner}, {CONDITIONS[corner]}",
+                     f"{figures['split_mv']:.0f}" if "split_mv" in figures else "not run",
+                     f"{figures['split_max_mv']:.0f}" if "split_max_mv" in figures else "not run",
+                     spread(split, 0), spread(offsets, 1), distance(margins)])
+    return table(["corner", "least split, pattern (mV)", "largest split, pattern (mV)",
+                  "split, sense (mV)", "offset (mV)", "margin mean/sigma"], rows)
+
+
+def spread(values, digits):
+    """Mean and sample sigma as 'mean +- sigma (N)'."""
+    if len(values) < 2:
+        return "not run"
+    mean = sum(values) / len(values)
+    sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+    return f"{mean:.{digits}f} +- {sigma:.{digits}f} ({len(values)})"
+
+
+def distance(values):
+    if len(values) < 2:
+        return "not run"
+    mean = sum(values) / len(values)
+    sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+    return f"{mean / sigma:.1f}" if sigma > 0 else "no spread"
+
+
+ENERGY_BLOCKS = [
+    ("sense",     "sense amplifiers (16)"),
+    ("timing",    "replica timing, SAE and PRE_N buffers"),
+    ("control",   "control logic (sram_ctrl)"),
+    ("precharge", "precharge (16 columns)"),
+    ("rows",      "row decoder, word-line drivers and clamps"),
+    ("array",     "array"),
+    ("replica",   "replica column"),
+    ("write",     "write drivers (16)"),
+]
+
+
+def energy_table(run):
+    figures = run.printed("pattern", "tt")
+    if figures is None:
+        raise TableError("the run holds no pattern run at tt")
+    missing = [block for block, _ in ENERGY_BLOCKS if f"energy_{block}_pj" not in figures]
+    if missing or "read_energy_pj" not in figures:
+        raise TableError(f"the pattern run at tt printed no energy of {', '.join(missing) or 'the read'}")
+    total = figures["read_energy_pj"]
+    rows = [[name, f"{figures[f'energy_{block}_pj']:.3f}", f"{100 * figures[f'energy_{block}_pj'] / total:.1f}"]
+            for block, name in ENERGY_BLOCKS]
+    rows.append(["whole macro", f"{total:.3f}", "100.0"])
+    return table(["block", "energy a read (pJ)", "share (%)"], rows)
+
+
 TABLES = {"macro": macro_table, "word_line": word_line_table, "margins": margin_table,
-          "model": model_table, "logic": logic_table}
+          "model": model_table, "logic": logic_table, "read_path": read_path_table, "energy": energy_table}
 
 
 def write(run, name, folder):

@@ -58,3 +58,37 @@ def test_garbled_value_fails(tmp_path):
 def test_model_table_needs_a_model_run():
     with pytest.raises(tables.TableError):
         tables.model_table(tables.Run(RUN))
+
+
+def test_energy_table_takes_the_fresh_run_and_its_shares():
+    lines = tables.energy_table(tables.Run(RUN))
+    assert line_of(lines, "sense amplifiers")[-2:] == ["2.297", "57.4"]
+    assert line_of(lines, "whole macro")[-2:] == ["4.000", "100.0"]
+
+
+def test_energy_table_needs_every_block(tmp_path):
+    folder = tmp_path / "spec" / "pattern" / "tt_aged_0"
+    folder.mkdir(parents=True)
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npattern,tt aged=0,0.0,,schematic\n")
+    (folder / "command.log").write_text("read_energy_pj = 4.0\nenergy_sense_pj = 2.0\n")
+    with pytest.raises(tables.TableError, match="timing"):
+        tables.energy_table(tables.Run(tmp_path))
+
+
+def test_read_path_gives_split_offset_and_distance():
+    lines = tables.read_path_table(tables.Run(RUN))
+    row = " ".join(line_of(lines, "tt,"))
+    assert "156 215" in row
+    # offsets 2, 6 and -2 mV: mean 2.0, sigma 4.0; margins 150, 140, 170: mean 153.3, sigma 15.3
+    assert "2.0 +- 4.0 (3)" in row
+    assert row.endswith("10.0")
+    assert "not run" in " ".join(line_of(lines, "ss,"))
+
+
+def test_read_path_fails_on_a_sample_without_its_figure(tmp_path):
+    folder = tmp_path / "spec" / "sense" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npattern,tt aged=0,0.0,,schematic\n")
+    (folder / "command.log").write_text("split_mv = 150.0\nmargin_mv = 140.0\n")
+    with pytest.raises(tables.TableError, match="offset_mv"):
+        tables.read_path_table(tables.Run(tmp_path))
