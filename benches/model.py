@@ -36,6 +36,24 @@ RESET_RELEASE, FIRST_EDGE = 1.0e-9, 4.0e-9
 SETTLE = 8e-9
 READ_STEP, READ_MAXIMUM_STEP = "10p", "50p"
 
+# read path events at half the supply
+READ_EVENTS = {
+    "clk1":     ("v(clk)", "rise=1"),
+    "acc1":     ("v(acc)", "rise=1"),
+    "wlen1":    ("v(wlen)", "rise=1"),
+    "wl1":      (f"v(wl{FIRST_ROW})", "rise=1"),
+    "rwl1":     ("v(rwl)", "rise=1"),
+    "det1":     ("v(xrt.det)", "rise=1"),
+    "done1":    ("v(done)", "rise=1"),
+    "sae1":     ("v(sae)", "rise=1"),
+    "accoff1":  ("v(acc)", "fall=1"),
+    "wlenoff1": ("v(wlen)", "fall=1"),
+    "q1":       ("v(q)", "rise=1"),
+    "clk2":     ("v(clk)", "rise=2"),
+    "sae2":     ("v(sae)", "rise=2"),
+    "q0":       ("v(q)", "fall=1"),
+}
+
 # shared lines of the 15 columns that the read path leaves out (fF)
 READ_LOADS = {
     "sae":   sense.WIRE + 15 * sense.TAIL,
@@ -315,31 +333,16 @@ def read_deck(header, cells_path, supply, read_slice, extracted, schematic_repli
 
     # measures
     half = supply / 2
-    events = {
-        "clk1":    ("v(clk)", "rise=1"),
-        "acc1":    ("v(acc)", "rise=1"),
-        "wlen1":   ("v(wlen)", "rise=1"),
-        "wl1":     (f"v(wl{FIRST_ROW})", "rise=1"),
-        "det1":    ("v(xrt.det)", "rise=1"),
-        "done1":   ("v(done)", "rise=1"),
-        "sae1":    ("v(sae)", "rise=1"),
-        "accoff1": ("v(acc)", "fall=1"),
-        "wlenoff1": ("v(wlen)", "fall=1"),
-        "q1":      ("v(q)", "rise=1"),
-        "clk2":    ("v(clk)", "rise=2"),
-        "sae2":    ("v(sae)", "rise=2"),
-        "q0":      ("v(q)", "fall=1"),
-    }
-    saved = ["v(clk)", "v(acc)", "v(wlen)", f"v(wl{FIRST_ROW})", f"v(wl{SECOND_ROW})", "v(xrt.det)", "v(rbl)",
-             "v(done)", "v(sae)", "v(q)", f"v(bl{COLUMN})", f"v(blb{COLUMN})"]
+    saved = ["v(clk)", "v(acc)", "v(wlen)", f"v(wl{FIRST_ROW})", f"v(wl{SECOND_ROW})", "v(rwl)", "v(xrt.det)",
+             "v(rbl)", "v(done)", "v(sae)", "v(q)", f"v(bl{COLUMN})", f"v(blb{COLUMN})"]
     lines += ["", ".save " + " ".join(saved), ".control", f"tran {READ_STEP} {stop:.6g} 0 {READ_MAXIMUM_STEP}"]
-    lines += [f"meas tran {name} when {vector}={half:.5f} {edge}" for name, (vector, edge) in events.items()]
+    lines += [f"meas tran {name} when {vector}={half:.5f} {edge}" for name, (vector, edge) in READ_EVENTS.items()]
     lines += [f"meas tran wl_peak max v(wl{FIRST_ROW}) from=$&wlen1 to=$&wlenoff1",
               f"meas tran bl_sae find v(bl{COLUMN}) at=$&sae1",
               f"meas tran blb_sae find v(blb{COLUMN}) at=$&sae1",
               f"meas tran q_end find v(q) at={stop * 0.999:.6g}",
               "let split_mv = (bl_sae - blb_sae) * 1000"]
-    lines += [f'echo "{name} = $&{name}"' for name in list(events) + ["wl_peak", "split_mv", "q_end"]]
+    lines += [f'echo "{name} = $&{name}"' for name in list(READ_EVENTS) + ["wl_peak", "split_mv", "q_end"]]
     lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata read_{supply_tag(supply)}.txt " + " ".join(saved),
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -419,32 +422,20 @@ def parameters(told, folder):
     flip_offset, flip_slope, flip_worst = model.line_fit(supplies, flips, "write flip")
 
     # read path at each supply
-    names = ["clk1", "acc1", "wlen1", "wl1", "det1", "done1", "sae1", "accoff1", "q1", "clk2", "sae2", "q0",
-             "wl_peak", "split_mv", "q_end"]
     delays = {stage: [] for stage in model.STAGES}
-    replica_measured = []
+    replica_measured, read_splits = [], []
     for supply in supplies:
         name = f"read_{supply_tag(supply)}"
         macro.simulate(folder, name, read_deck(header, cells_path, supply, read_slice, extracted, schematic_replica),
                        waveform=f"{name}.txt")
-        found = log_figures(folder, name, names)
+        found = log_figures(folder, name, list(READ_EVENTS) + ["wl_peak", "split_mv", "q_end"])
         if found["q_end"] > supply / 2:
             raise macro.BenchError(f"{name}: the second read left Q at {found['q_end']:.3f} V, not 0")
-        stages = {
-            "clk_acc":  found["acc1"] - found["clk1"],
-            "acc_wlen": found["wlen1"] - found["acc1"],
-            "wlen_wl":  found["wl1"] - found["wlen1"],
-            "det_sae":  found["sae1"] - found["det1"],
-            "det_done": found["done1"] - found["det1"],
-            "done_acc": found["accoff1"] - found["done1"],
-            "sae_q1":   found["q1"] - found["sae1"],
-            "sae_q0":   found["q0"] - found["sae2"],
-        }
-        for stage, delay in stages.items():
-            if delay <= 0:
-                raise macro.BenchError(f"{name}: stage {stage} took {delay * 1e9:.4f} ns")
-            delays[stage].append(delay * 1e9)
-        replica_measured.append((found["det1"] - found["wl1"]) * 1e9)
+        stages, replica = read_stages(found, name)
+        for stage in model.STAGES:
+            delays[stage].append(stages[stage])
+        replica_measured.append(replica)
+        read_splits.append(found["split_mv"])
 
     # stage and replica fits
     threshold = model.logic_threshold(vtn, vtp)
@@ -459,10 +450,10 @@ def parameters(told, folder):
                    "replica_cells": replica_cells, "rbl_cap_ff": rbl_cap, "bitline_cap_ff": bitline_cap,
                    "detector_ratio": detector_ratio, "replica_scale": 1.0, "sense_offset_mv": offset,
                    "flip_offset_v": flip_offset, "flip_slope": flip_slope})
-    # The equation runs from the word line's 50 % point at its full level, and
-    # the read path takes 2.6 to 2.9 times as long (tt, ss, ff): the cells
-    # conduct little until the word line nears its top, and the detector adds
-    # its own delay. The mean ratio becomes the model's replica_scale.
+    # The equation runs from RWL's 50 % point at its full level, and the
+    # replica takes longer because the cells conduct little until RWL nears
+    # its top and the detector adds its own delay. The mean ratio becomes
+    # the model's replica_scale.
     ratios = [measured / replica_equation(values, supply) for supply, measured in zip(supplies, replica_measured)]
     values["replica_scale"] = sum(ratios) / len(ratios)
     worst["replica"] = max(abs(value / values["replica_scale"] - 1) for value in ratios)
@@ -476,8 +467,32 @@ def parameters(told, folder):
         "worst fit error: " + ", ".join(f"{stage} {error * 100:.1f}%" for stage, error in worst.items())
         + f", cell current {cell_worst * 100:.1f}%, underdrive {clamp_worst * 1000:.2f} mV"
         + f", write flip {flip_worst * 1000:.2f} mV",
+        "split at SAE on the read path, transistors against the model: "
+        + ", ".join(f"{measured:.0f}/{model.read_figures(values, supply)['split_mv']:.0f} mV at {supply:g} V"
+                    for supply, measured in zip(supplies, read_splits)),
     ]
     return values, notes, 100 * max(list(worst.values()) + [cell_worst])
+
+
+def read_stages(found, name="read"):
+    """Stage delays and the replica's own delay (det1 - rwl1) of one read path run, in ns."""
+    stages = {
+        "clk_acc":  found["acc1"] - found["clk1"],
+        "acc_wlen": found["wlen1"] - found["acc1"],
+        "wlen_wl":  found["wl1"] - found["wlen1"],
+        "acc_rwl":  found["rwl1"] - found["acc1"],
+        "det_sae":  found["sae1"] - found["det1"],
+        "det_done": found["done1"] - found["det1"],
+        "done_acc": found["accoff1"] - found["done1"],
+        "sae_q1":   found["q1"] - found["sae1"],
+        "sae_q0":   found["q0"] - found["sae2"],
+    }
+    stages["replica"] = found["det1"] - found["rwl1"]
+    for stage, delay in stages.items():
+        if not delay > 0:
+            raise macro.BenchError(f"{name}: stage {stage} took {delay * 1e9:.4f} ns")
+    nanoseconds = {stage: delay * 1e9 for stage, delay in stages.items()}
+    return nanoseconds, nanoseconds.pop("replica")
 
 
 def count_replica_cells(body):
@@ -555,6 +570,7 @@ def testbench(cycles):
         f"        #{(stop - now) * 1e9:.4f};",
         "        $display(\"figure access_ns %.6f\", dut.access_ns);",
         "        $display(\"figure underdrive_mv %.6f\", dut.underdrive_mv);",
+        "        $display(\"figure split_mv %.6f\", dut.split_mv);",
         "        $display(\"figure read_margin_mv %.6f\", dut.read_margin_mv);",
         "        $display(\"figure write_margin_mv %.6f\", dut.write_margin_mv);",
         "        $display(\"figure margin_failures %0d\", dut.margin_failures);",
@@ -586,7 +602,7 @@ def run_model(folder, parameter_file, supply):
         raise macro.BenchError(f"the model failed in Icarus at {supply} V (exit {done.returncode}): "
                                f"{'; '.join(bad[:2])}")
     log = model.read_model_log(output)
-    wanted = ["access_ns", "underdrive_mv", "read_margin_mv", "write_margin_mv", "margin_failures"]
+    wanted = ["access_ns", "underdrive_mv", "split_mv", "read_margin_mv", "write_margin_mv", "margin_failures"]
     missing = [name for name in wanted if name not in log["figures"]]
     if missing:
         raise macro.BenchError(f"the model printed no {', '.join(missing)} at {supply} V")
@@ -644,7 +660,7 @@ def run():
 
     # Datasheet curve. A supply where the model reads wrong keeps its row
     # with no access time, and is counted.
-    rows = ["vdd,access_ns,underdrive_mv,read_margin_mv,write_margin_mv"]
+    rows = ["vdd,access_ns,underdrive_mv,split_mv,read_margin_mv,write_margin_mv"]
     sweep_failures = 0
     for supply in SWEEP_SUPPLIES:
         swept = run_model(folder, parameter_file, supply)
@@ -652,7 +668,7 @@ def run():
         access = f"{result['access_ns']:.4f}" if "access_ns" in result else ""
         sweep_failures += not access
         figures_at = swept["figures"]
-        rows.append(f"{supply:.2f},{access},{figures_at['underdrive_mv']:.3f},"
+        rows.append(f"{supply:.2f},{access},{figures_at['underdrive_mv']:.3f},{figures_at['split_mv']:.3f},"
                     f"{figures_at['read_margin_mv']:.3f},{figures_at['write_margin_mv']:.3f}")
     (folder / "model_sweep.csv").write_text("\n".join(rows) + "\n")
 
@@ -661,6 +677,7 @@ def run():
     print(f"transistor_errors = {transistor['errors']}")
     print(f"underdrive_mv = {found['underdrive_mv']:.3f}")
     print(f"transistor_underdrive_mv = {transistor_underdrive:.3f}")
+    print(f"split_mv = {found['split_mv']:.3f}")
     print(f"read_margin_mv = {found['read_margin_mv']:.3f}")
     print(f"transistor_split_mv = {transistor_split:.3f}")
     print(f"write_margin_mv = {found['write_margin_mv']:.3f}")

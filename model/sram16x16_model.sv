@@ -22,6 +22,7 @@ module sram16x16_model (
 
     real access_ns       = 0.0;
     real underdrive_mv   = 0.0;
+    real split_mv        = 0.0;
     real read_margin_mv  = 0.0;
     real write_margin_mv = 0.0;
     int  margin_failures = 0;
@@ -32,7 +33,7 @@ module sram16x16_model (
     // Stage delays follow t = k V / (V - Vt)^alpha in ns, with Vt the
     // mean of the two constant-current thresholds.
 
-    localparam int COUNT = 31;
+    localparam int COUNT = 33;
 
     string names [COUNT];
     real   values [COUNT];
@@ -43,6 +44,7 @@ module sram16x16_model (
     real clk_acc_k, clk_acc_alpha;
     real acc_wlen_k, acc_wlen_alpha;
     real wlen_wl_k, wlen_wl_alpha;
+    real acc_rwl_k, acc_rwl_alpha;
     real det_sae_k, det_sae_alpha;
     real det_done_k, det_done_alpha;
     real done_acc_k, done_acc_alpha;
@@ -69,7 +71,8 @@ module sram16x16_model (
 
         names = '{"vtn_v", "vtp_v",
                   "clk_acc_k_ns", "clk_acc_alpha", "acc_wlen_k_ns", "acc_wlen_alpha",
-                  "wlen_wl_k_ns", "wlen_wl_alpha", "det_sae_k_ns", "det_sae_alpha",
+                  "wlen_wl_k_ns", "wlen_wl_alpha", "acc_rwl_k_ns", "acc_rwl_alpha",
+                  "det_sae_k_ns", "det_sae_alpha",
                   "det_done_k_ns", "det_done_alpha", "done_acc_k_ns", "done_acc_alpha",
                   "sae_q1_k_ns", "sae_q1_alpha", "sae_q0_k_ns", "sae_q0_alpha",
                   "clamp_ratio", "clamp_alpha", "cell_k_ua", "cell_alpha", "cell_beta",
@@ -128,6 +131,8 @@ module sram16x16_model (
         acc_wlen_alpha = lookup("acc_wlen_alpha");
         wlen_wl_k      = lookup("wlen_wl_k_ns");
         wlen_wl_alpha  = lookup("wlen_wl_alpha");
+        acc_rwl_k      = lookup("acc_rwl_k_ns");
+        acc_rwl_alpha  = lookup("acc_rwl_alpha");
         det_sae_k      = lookup("det_sae_k_ns");
         det_sae_alpha  = lookup("det_sae_alpha");
         det_done_k     = lookup("det_done_k_ns");
@@ -208,20 +213,26 @@ module sram16x16_model (
         return cell_k * ((word_line - vtn) ** cell_alpha) * ((supply() - vtn) ** cell_beta);
     endfunction
 
-    // k replica cells take RBL from VDD to the detector's threshold (fF V / uA = ns)
+    // RWL at 50 % to the detector: k replica cells take RBL from VDD to
+    // the detector's threshold (fF V / uA = ns)
     function automatic real replica_ns(input real vdd, input real current);
         if (current <= 0.0)
             return STALLED;
         return replica_scale * rbl_cap * vdd * (1.0 - detector_ratio) / (replica_cells * current);
     endfunction
 
-    // Split on a data bitline at SAE: the replica ratio at the detector's
-    // trip, grown by one cell over the detector-to-SAE delay.
-    function automatic real split_mv(input real vdd, input real current);
+    // data word line at 50 % to SAE, negative when SAE comes first
+    function automatic real word_line_open_ns(input real vdd, input real current);
+        return stage(acc_rwl_k, acc_rwl_alpha) + replica_ns(vdd, current) + stage(det_sae_k, det_sae_alpha)
+               - stage(acc_wlen_k, acc_wlen_alpha) - stage(wlen_wl_k, wlen_wl_alpha);
+    endfunction
+
+    // One cell discharges the bitline for as long as the data word line
+    // has been up at SAE (uA ns / fF = V). The bitline stops at VSS.
+    function automatic real split_at_sae(input real vdd, input real current);
         real split;
-        split = (rbl_cap / bitline_cap) * vdd * (1.0 - detector_ratio) / replica_cells
-                + current * stage(det_sae_k, det_sae_alpha) / bitline_cap;
-        // a bitline stops at VSS
+        split = current * word_line_open_ns(vdd, current) / bitline_cap;
+        split = split < 0.0 ? 0.0 : split;
         return 1000.0 * (split < vdd ? split : vdd);
     endfunction
 
@@ -233,7 +244,8 @@ module sram16x16_model (
         level   = vdd - underdrive(vdd);
         current = cell_current(level);
         underdrive_mv   = 1000.0 * (vdd - level);
-        read_margin_mv  = current > 0.0 ? split_mv(vdd, current) - (sense_offset < 0 ? -sense_offset : sense_offset)
+        split_mv        = current > 0.0 ? split_at_sae(vdd, current) : 0.0;
+        read_margin_mv  = current > 0.0 ? split_mv - (sense_offset < 0 ? -sense_offset : sense_offset)
                                         : -1000.0 * vdd;
         write_margin_mv = 1000.0 * (vdd - (flip_offset + flip_slope * vdd));
     endtask
@@ -294,14 +306,11 @@ module sram16x16_model (
     always @(wlen)
         word_line <= #(stage(wlen_wl_k, wlen_wl_alpha)) wlen;
 
-    // An access starts only on a rising WLEN, so the row and the replica
-    // timer are taken when the word line rises.
-    logic        detected = 1'b0;
+    // row taken as the word line rises
     logic        bitlines_valid = 1'b0;
     logic        read_bad = 1'b0;
     logic [3:0]  read_row;
     int          access_id = 0;
-    int          replica_fired = -1;
     realtime     clock_edge = 0.0;
 
     always @(posedge CLK)
@@ -310,26 +319,39 @@ module sram16x16_model (
     always @(word_line) begin
         access_id++;
         if (word_line && rd === 1'b1) begin
-            real vdd, current;
-            vdd            = supply();
-            current        = cell_current(vdd - underdrive(vdd));
             read_row       = a_q;
             bitlines_valid = 1'b1;
             update_figures();
             read_bad = read_margin_mv <= 0.0;
             if (read_bad)
                 margin_failures++;
-            if (current > 0.0)
-                replica_fired <= #(replica_ns(vdd, current)) access_id;
         end
-        if (!word_line) begin
+        if (!word_line)
             bitlines_valid = 1'b0;
-            detected <= #(stage(wlen_wl_k, wlen_wl_alpha)) 1'b0;
+    end
+
+    // RWL starts from ACC ahead of WLEN, so the detector can trip before
+    // the data word line is up. The timer runs from ACC and is dropped
+    // only when ACC falls.
+    logic detected = 1'b0;
+    int   read_id = 0;
+    int   replica_fired = -1;
+
+    always @(acc_pin) begin
+        read_id++;
+        if (acc_pin && rd === 1'b1) begin
+            real vdd, current;
+            vdd     = supply();
+            current = cell_current(vdd - underdrive(vdd));
+            if (current > 0.0)
+                replica_fired <= #(stage(acc_rwl_k, acc_rwl_alpha) + replica_ns(vdd, current)) read_id;
         end
+        if (!acc_pin)
+            detected = 1'b0;
     end
 
     always @(replica_fired)
-        if (replica_fired == access_id && word_line)
+        if (replica_fired == read_id && acc_pin && rd === 1'b1)
             detected = 1'b1;
 
     // DONE: RBL detected, RD and ACC in a read; CLK low, WEQ and ACC in a write

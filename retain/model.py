@@ -16,7 +16,7 @@ from retain import pattern
 NAMES = (
     "vtn_v", "vtp_v",
     "clk_acc_k_ns", "clk_acc_alpha", "acc_wlen_k_ns", "acc_wlen_alpha",
-    "wlen_wl_k_ns", "wlen_wl_alpha", "det_sae_k_ns", "det_sae_alpha",
+    "wlen_wl_k_ns", "wlen_wl_alpha", "acc_rwl_k_ns", "acc_rwl_alpha", "det_sae_k_ns", "det_sae_alpha",
     "det_done_k_ns", "det_done_alpha", "done_acc_k_ns", "done_acc_alpha",
     "sae_q1_k_ns", "sae_q1_alpha", "sae_q0_k_ns", "sae_q0_alpha",
     "clamp_ratio", "clamp_alpha", "cell_k_ua", "cell_alpha", "cell_beta",
@@ -24,7 +24,7 @@ NAMES = (
     "sense_offset_mv", "flip_offset_v", "flip_slope",
 )
 
-STAGES = ("clk_acc", "acc_wlen", "wlen_wl", "det_sae", "det_done", "done_acc", "sae_q1", "sae_q0")
+STAGES = ("clk_acc", "acc_wlen", "wlen_wl", "acc_rwl", "det_sae", "det_done", "done_acc", "sae_q1", "sae_q0")
 
 # a stage is taken as stopped below this headroom over its threshold (V)
 HEADROOM = 0.02
@@ -72,29 +72,49 @@ def stage_ns(values: dict[str, float], stage: str, supply: float) -> float:
     return alpha_power(values[f"{stage}_k_ns"], values[f"{stage}_alpha"], threshold, supply)
 
 
+def replica_ns(values: dict[str, float], supply: float, current: float) -> float:
+    """RWL at 50 % to the detector: k replica cells take RBL from VDD to the trip (fF V / uA = ns)."""
+    if current <= 0:
+        raise ValueError(f"no read current at {supply:g} V")
+    swing = supply * (1 - values["detector_ratio"])
+    return values["replica_scale"] * values["rbl_cap_ff"] * swing / (values["replica_cells"] * current)
+
+
+def word_line_open_ns(values: dict[str, float], supply: float, current: float) -> float:
+    """Time from the data word line's 50 % point to SAE; negative when SAE leads it."""
+    to_sae = stage_ns(values, "acc_rwl", supply) + replica_ns(values, supply, current) \
+        + stage_ns(values, "det_sae", supply)
+    to_word_line = stage_ns(values, "acc_wlen", supply) + stage_ns(values, "wlen_wl", supply)
+    return to_sae - to_word_line
+
+
+def split_v(values: dict[str, float], supply: float, current: float) -> float:
+    """One cell's current over the bitline for as long as the word line is up at SAE."""
+    split = current * word_line_open_ns(values, supply, current) / values["bitline_cap_ff"]
+    return min(max(split, 0.0), supply)
+
+
 def read_figures(values: dict[str, float], supply: float) -> dict[str, float]:
-    """Word-line level, replica time and margins of a read at one supply, as the model has them."""
+    """Word-line level, replica time, split and margins of a read at one supply, as the model has them."""
     level = supply - underdrive(values["clamp_ratio"], values["clamp_alpha"], values["vtp_v"], supply)
     current = cell_current(values["cell_k_ua"], values["cell_alpha"], values["cell_beta"], values["vtn_v"],
                            level, supply)
     if current <= 0:
         raise ValueError(f"no read current at {supply:g} V")
-    swing = supply * (1 - values["detector_ratio"])
-    replica = values["replica_scale"] * values["rbl_cap_ff"] * swing / (values["replica_cells"] * current)
-    split = (values["rbl_cap_ff"] / values["bitline_cap_ff"]) * swing / values["replica_cells"] \
-        + current * stage_ns(values, "det_sae", supply) / values["bitline_cap_ff"]
+    split = split_v(values, supply, current)
     flip = values["flip_offset_v"] + values["flip_slope"] * supply
     return {
         "underdrive_mv":   1000 * (supply - level),
-        "replica_ns":      replica,
-        "read_margin_mv":  1000 * min(split, supply) - abs(values["sense_offset_mv"]),
+        "replica_ns":      replica_ns(values, supply, current),
+        "split_mv":        1000 * split,
+        "read_margin_mv":  1000 * split - abs(values["sense_offset_mv"]),
         "write_margin_mv": 1000 * (supply - flip),
     }
 
 
 def read_access_ns(values: dict[str, float], supply: float, word: int) -> float:
     """Clock edge to the last Q bit of a read of word, summed stage by stage."""
-    before_sense = sum(stage_ns(values, stage, supply) for stage in ("clk_acc", "acc_wlen", "wlen_wl", "det_sae"))
+    before_sense = sum(stage_ns(values, stage, supply) for stage in ("clk_acc", "acc_rwl", "det_sae"))
     outputs = []
     if word:
         outputs.append(stage_ns(values, "sae_q1", supply))

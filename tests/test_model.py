@@ -116,6 +116,80 @@ def test_trip_level_of_a_falling_output():
         model.trip_level(inputs, np.full_like(inputs, 1.2), 1.2)
 
 
+# ==================================================================
+# Replica start and split at SAE
+# ==================================================================
+
+def timing_values(**changes):
+    values = model.read_parameters(HAND)
+    values.update(changes)
+    return values
+
+
+def test_split_known_answer():
+    # every stage 0.1 ns at 1.2 V with the threshold at 0.4 V and alpha 1
+    stages = {f"{stage}_k_ns": 0.1 * 0.8 / 1.2 for stage in model.STAGES}
+    stages.update({f"{stage}_alpha": 1.0 for stage in model.STAGES})
+    values = timing_values(**stages, replica_scale=1.0, rbl_cap_ff=40.0, detector_ratio=0.5, replica_cells=4,
+                           bitline_cap_ff=20.0)
+    # replica 40 fF x 0.6 V / (4 x 30 uA) = 0.2 ns, word line open 0.1 + 0.2 + 0.1 - 0.2 = 0.2 ns
+    assert model.replica_ns(values, 1.2, 30.0) == pytest.approx(0.2)
+    assert model.word_line_open_ns(values, 1.2, 30.0) == pytest.approx(0.2)
+    assert model.split_v(values, 1.2, 30.0) == pytest.approx(30.0 * 0.2 / 20.0)
+
+
+def test_split_clamps_in_either_order():
+    values = timing_values()
+    current = 40.0
+    late_sae = timing_values(det_sae_k_ns=values["det_sae_k_ns"] + 1.0)
+    early_sae = timing_values(acc_rwl_k_ns=0.01, det_sae_k_ns=0.01)
+    assert model.word_line_open_ns(late_sae, 1.2, current) > 0
+    assert model.split_v(late_sae, 1.2, current) == pytest.approx(1.2)
+    assert model.word_line_open_ns(early_sae, 1.2, current) < 0
+    assert model.split_v(early_sae, 1.2, current) == 0.0
+    assert model.read_figures(early_sae, 1.2)["read_margin_mv"] == pytest.approx(-abs(values["sense_offset_mv"]))
+
+
+def test_detector_leads_the_word_line_in_the_hand_file():
+    values = model.read_parameters(HAND)
+    figures = model.read_figures(values, 1.2)
+    detector = model.stage_ns(values, "acc_rwl", 1.2) + figures["replica_ns"]
+    word_line = model.stage_ns(values, "acc_wlen", 1.2) + model.stage_ns(values, "wlen_wl", 1.2)
+    assert detector < word_line
+    assert 100 < figures["split_mv"] < 250
+
+
+def read_events(**changes):
+    # ns after the first edge at 4 ns
+    times = {"clk1": 0.0, "acc1": 0.3, "wlen1": 0.6, "wl1": 0.8, "rwl1": 0.5, "det1": 0.7, "done1": 0.8,
+             "sae1": 0.9, "accoff1": 1.0, "wlenoff1": 1.3, "q1": 1.2, "clk2": 20.0, "sae2": 20.9, "q0": 21.25}
+    times.update(changes)
+    return {name: (4.0 + time) * 1e-9 for name, time in times.items()}
+
+
+def test_read_stages_known_answer():
+    stages, replica = load_bench().read_stages(read_events())
+    assert set(stages) == set(model.STAGES)
+    assert stages["acc_rwl"] == pytest.approx(0.2)
+    assert stages["wlen_wl"] == pytest.approx(0.2)
+    assert stages["sae_q0"] == pytest.approx(0.35)
+    # the replica runs from RWL, not from the data word line, which rises after det
+    assert replica == pytest.approx(0.2)
+
+
+def test_read_stages_refuse_a_detector_ahead_of_rwl():
+    bench = load_bench()
+    with pytest.raises(bench.macro.BenchError, match="replica"):
+        bench.read_stages(read_events(det1=0.45, done1=0.55, sae1=0.65))
+
+
+def test_read_stages_need_rwl():
+    found = read_events()
+    del found["rwl1"]
+    with pytest.raises(KeyError):
+        load_bench().read_stages(found)
+
+
 def test_access_error_both_ways():
     assert model.access_error_pct(2.2, 2.0) == pytest.approx(10.0)
     assert model.access_error_pct(1.8, 2.0) == pytest.approx(10.0)
@@ -254,20 +328,26 @@ def simulate(compiled, parameters, supply=1.2, extra=()):
     return subprocess.run(arguments, capture_output=True, text=True, cwd=folder, timeout=60)
 
 
+# The hand file's detector trips ahead of the data word line; a replica
+# scale of 5 moves it behind.
 @pytest.mark.parametrize("supply", [1.08, 1.32])
-def test_model_reads_back_with_the_equations_access(compiled, supply):
+@pytest.mark.parametrize("replica_scale", [3.0, 5.0])
+def test_model_reads_back_with_the_equations_access(compiled, tmp_path, supply, replica_scale):
     _, sequence = compiled
-    run = simulate(compiled, HAND, supply)
+    values = model.read_parameters(HAND)
+    values["replica_scale"] = replica_scale
+    path = tmp_path / "scaled.params"
+    model.write_parameters(path, values)
+    run = simulate(compiled, path, supply)
     assert run.returncode == 0, run.stdout + run.stderr
     log = model.read_model_log(run.stdout)
     result = model.score_model(log, sequence)
     assert result["errors"] == 0
     assert result["reset_word"] == 0
-    values = model.read_parameters(HAND)
     expected = max(model.read_access_ns(values, supply, cycle.word) for cycle in sequence if cycle.kind == "read")
     assert result["access_ns"] == pytest.approx(expected, abs=0.002)
     figures = model.read_figures(values, supply)
-    for name in ("underdrive_mv", "read_margin_mv", "write_margin_mv"):
+    for name in ("underdrive_mv", "split_mv", "read_margin_mv", "write_margin_mv"):
         assert log["figures"][name] == pytest.approx(figures[name], abs=0.01)
     assert log["figures"]["margin_failures"] == 0
 
@@ -302,6 +382,29 @@ def test_failing_read_margin_makes_unknown_reads(compiled, tmp_path):
     log = model.read_model_log(simulate(compiled, path).stdout)
     assert log["figures"]["margin_failures"] == 3
     assert model.score_model(log, sequence)["errors"] == 3 * 16
+
+
+def test_sense_ahead_of_the_word_line_makes_unknown_reads(compiled, tmp_path):
+    _, sequence = compiled
+    values = model.read_parameters(HAND)
+    values["acc_rwl_k_ns"] = values["det_sae_k_ns"] = 0.01
+    path = tmp_path / "early_sense.params"
+    model.write_parameters(path, values)
+    log = model.read_model_log(simulate(compiled, path).stdout)
+    assert log["figures"]["split_mv"] == 0.0
+    assert log["figures"]["margin_failures"] == 3
+    assert model.score_model(log, sequence)["errors"] == 3 * 16
+
+
+def test_parameter_file_without_the_replica_start_fails(compiled, tmp_path):
+    path = tmp_path / "no_rwl.params"
+    path.write_text("".join(line for line in HAND.read_text().splitlines(keepends=True)
+                            if not line.startswith("acc_rwl_")))
+    with pytest.raises(ValueError, match="gives no acc_rwl_k_ns, acc_rwl_alpha"):
+        model.read_parameters(path)
+    run = simulate(compiled, path)
+    assert run.returncode != 0
+    assert "gives no acc_rwl_k_ns" in run.stdout + run.stderr
 
 
 @pytest.mark.parametrize("case", ["missing_name.params", "garbled_value.params", "no_such.params", None])
