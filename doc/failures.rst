@@ -404,3 +404,119 @@ on a copy of that sample's deck), as it had in the CI run of commit
 39561e4. A sense run that stops is therefore repeated with the shunts and
 reports it, and that sample's figures carry the shunts' shift described
 in section 29.
+
+33. Word line closed at SAE never reached its clamp level
+=========================================================
+
+The first read-path redesign closed the word line from the read done,
+one stage ahead of SAE, so that the bitlines would stop near the split.
+The pattern bench at tt (``signoff sim signoff/sram16x16.toml pattern
+--corner tt`` on that design) read 0 bits wrong with 3.896 pJ a read and
+a split of 212 to 254 mV, but printed 175.1 mV of underdrive against
+the 150 mV ceiling. WLEN was up for only 212 to 528 ps, while the word
+line takes longer than that to settle against its clamp, and the
+underdrive rows judge the level held in the 0.4 ns before WLEN falls. A
+second attempt kept the eight-stage delay on the rising edge only, so
+that WLEN fell two stages after ACC is cleared. The word-line bench at
+tt (``signoff sim signoff/sram16x16.toml wl_level --corner tt`` on a
+scratch copy) still held 156.4 mV at 1.32 V. The word line therefore
+closes through ACC and the eight stages as before, and the split is set
+by starting the replica word line ahead of the data word lines (section
+42). The bitlines still swing on after SAE until the word line closes.
+
+34. SAE path too slow to close the word line
+============================================
+
+With the word line closed from sae_n alone, the bitline still fell to
+60 mV at tt, and the word line reached 10 % of VDD 437 ps after SAE (a
+read on the sense bench's array slice, run by hand). rdone_n to sae_n
+took 186 ps through a minimum-size latch and buffer. The read done became
+a NAND2 of det and ACC, and the SAE latch and buffer were sized by
+logical effort for about 70 fF of load.
+
+35. Replica lead cancelled the split
+====================================
+
+Starting the replica word line from acc_6 while WLEN was a four-input
+NAND left a split of only 20 to 55 mV at SAE (hand decks on the sense
+bench's slice at tt and ss), because the replica's lead over the data
+word line grew larger than the detector-to-SAE delay. The tap is chosen
+against the WLEN gate in use, the two-input NAND that remains.
+
+36. DONE ended before ACC was cleared
+=====================================
+
+Once the replica word line closed at SAE, RBL recharged at once, and at
+ff the detector fell back only 152 ps after ACC had fallen (hand deck at
+ff on the sense bench's slice), so DONE could end before the access flag
+was cleared. The RBL precharge is held off while ACC is high.
+
+37. Gated set and reset slowed the amplifier at ss
+==================================================
+
+Set and reset were made NOR gates of the latch outputs and the held bit,
+so that a repeated bit moves neither line. Drawn, the series PMOS of
+each NOR and about 9 fF of wiring left the amplifier unable to clear Q at
+ss within its delay run, and the offset search found 127.7 mV mean and
+40.35 mV sigma (``signoff run signoff/sense_amp.toml`` of commit 3c05845).
+The pattern's reads change every bit, so the gating saved nothing in the
+read-energy row. Set and reset are plain inverters again.
+
+38. Offset bench read a slow Q as a 0
+=====================================
+
+The amplifier's own offset search read Q 3 ns into the run while SAE was
+still high, so a decision for 1 that had not yet reached Q counted as a
+0. The extracted amplifier gave nominal offsets of -10.7, +14.6 and
+-16.5 mV at tt, ss and ff against about -3 to -6 mV on the schematic, and
+a symmetric redraw still left +17 mV at ss (``signoff run
+signoff/sense_amp.toml`` of the compact layout). Q is now read after SAE
+falls, which gave -3.6, +0.4 and -11.0 mV.
+
+39. Wiring offset of the compact amplifier
+==========================================
+
+The first compact drawing gave +45 mV of offset at tt and +55 mV at ff
+(``signoff run signoff/sense_amp.toml`` of the first compact layout).
+One substrate tie a strip and a VSS trunk longer than the VDD trunk gave
+outn 1.75 fF more to the rails than outp. Ties at both ends of every
+strip, trunks in pairs of equal height and centred SAE and tail straps
+brought it to 15.8 mV. The remaining -11 mV at ff came from the strap
+order in the logic strip, and flipping its gate straps brought the
+nominal offsets to +3.1, +3.8 and +2.3 mV at tt, ss and ff.
+
+40. Lighter outputs raised the offset
+=====================================
+
+Cutting the outn and outp wiring from 19.9 to 15.9 fF raised the offset
+sigma at ff from 11.6 to 14.1 mV with a 2.0 um pair and a 3.2 um latch
+(``signoff run signoff/sense_amp.toml`` before and after the cut),
+because less output capacitance leaves the pair less time before the
+latch takes over. The pair and latch were widened to 2.4 and 4.0 um,
+which gave 9.33, 8.57 and 10.58 mV at tt, ss and ff.
+
+41. Ammeters stopped the pattern at its first time point
+========================================================
+
+Zero-volt ammeters between one VDD source and each block, added to split
+the read energy by block, stopped the pattern deck at tt with "timestep
+too small; initial timepoint: trouble with node vmsense#branch", on the
+first run and on its repeat with shunts (``signoff sim
+signoff/sram16x16.toml pattern --corner tt``). The same deck with each
+block on its own VDD source ran through the first 3 ns, where the ammeter
+deck stopped at once. The pattern deck now gives each block its own
+supply.
+
+42. Split from a replica lead spread too widely
+===============================================
+
+With the replica word line started from acc_6, four stages ahead of the
+data word lines, the pattern bench gave a smallest split of 135 to 204 mV
+over the five corners on nominal devices. The sense bench at ss with its
+30 samples (``signoff sim signoff/sram16x16.toml sense --corner ss`` on
+commit 3420006) found splits of 61 to 160 mV with a sigma of 24.8 mV, and
+missed sense_margin_wcd with a sigma/mean of 0.256. The split was the
+small difference between the replica's lead and the detector-to-SAE
+delay, so every mismatch in either moved it by a large share. Started
+from acc_8, two stages ahead, the same run gave splits of 170 to 281 mV
+and a sigma/mean of 0.132 (eight sigma), with every sense row met at ss.
