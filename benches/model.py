@@ -56,7 +56,7 @@ READ_EVENTS = {
 
 # shared lines of the 15 columns that the read path leaves out (fF)
 READ_LOADS = {
-    "sae":   sense.WIRE + 15 * sense.TAIL,
+    "sae":   sense.WIRE,
     "pre_n": sense.WIRE + 15 * sense.PRECHARGE,
     "wr":    sense.WIRE + 15 * sense.DRIVER,
     "wlen":  sense.WIRE,
@@ -326,7 +326,7 @@ def read_deck(header, cells_path, supply, read_slice, extracted, schematic_repli
         lines += [f"XCW{line}{COLUMN} {line}{COLUMN} 0 cparasitic c={sense.SCHEMATIC_WIRES['bitline']}f"
                   for line in ("bl", "blb")]
         lines += [f"XCWwl{row} wl{row} 0 cparasitic c={sense.SCHEMATIC_WIRES['word_line']}f" for row in range(ROWS)]
-    lines += sense.loads(READ_LOADS, schematic_replica)
+    lines += sense.loads(READ_LOADS, schematic_replica) + sense.amplifiers(BITS - 1)
     states = sense.initial_states("xread", extracted, [COLUMN], range(ROWS))
     states += sense.initial_states("xread", extracted, [c for c in range(BITS) if c != COLUMN], [FIRST_ROW])
     lines += [""] + [line.replace("{vdd}", f"{supply}") for line in states]

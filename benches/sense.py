@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import macro  # noqa: E402
-from macro import ROWS  # noqa: E402
+from macro import BITS, ROWS  # noqa: E402
 from retain import pattern  # noqa: E402
 
 # Row 15 is read. In the checkerboard (bit (r + c) mod 2 on q) it holds
@@ -21,27 +21,32 @@ COLUMNS = {14: "read1", 15: "read0"}
 OFFSET_COLUMN = 15
 
 EDGE = 100e-12
-RESET_RELEASE, CLOCK_EDGE = 0.5e-9, 1.0e-9
+# RST_N reaches all sixteen amplifiers, and at ss its buffer took 0.4 ns
+# to lift them, so the clock waits 1 ns after the release.
+RESET_RELEASE, CLOCK_EDGE = 0.5e-9, 1.5e-9
 STEP, MAXIMUM_STEP = "20p", "200p"
 
 # Q is taken this long after the clock edge, where the run stops.
 SETTLE = 6e-9
 
 # loads on the shared lines of the columns that are not built (fF): the
-# top level's 15 fF of wire, sense-amplifier tails on SAE, precharge gates
-# on PRE_N, write-driver gates on WR; the search circuit has no decoder,
-# so its WLEN and RD carry the NAND3 inputs and clamp switches instead
+# top level's 15 fF of wire, precharge gates on PRE_N, write-driver gates
+# on WR; the search circuit has no decoder, so its WLEN and RD carry the
+# NAND3 inputs and clamp switches instead. SAE carries the other columns'
+# amplifiers themselves (AMPLIFIERS), since the drawn amplifier loads it
+# with about 9.5 fF of its own wiring besides its gates, where 2.2 fF of
+# gate had been assumed, and the split at SAE follows that load.
 WIRE = 15
-TAIL, PRECHARGE, DRIVER, NAND3, CLAMP = 2.2, 2.6, 3.2, 1.4, 0.6
+PRECHARGE, DRIVER, NAND3, CLAMP = 2.6, 3.2, 1.4, 0.6
 READ_LOADS = {
-    "sae":   WIRE + 14 * TAIL,
+    "sae":   WIRE,
     "pre_n": WIRE + 14 * PRECHARGE,
     "wr":    WIRE + 14 * DRIVER,
     "wlen":  WIRE,
     "rd":    WIRE,
 }
 SEARCH_LOADS = {
-    "sae":   WIRE + 15 * TAIL,
+    "sae":   WIRE,
     "pre_n": WIRE + 16 * PRECHARGE,
     "wr":    WIRE + 16 * DRIVER,
     "wlen":  WIRE + 16 * NAND3,
@@ -234,6 +239,11 @@ def front(title, header, cells_path, vdd, pins):
     return lines
 
 
+def amplifiers(count):
+    """Amplifiers of the columns left out, on SAE, each deciding a full split as a read does."""
+    return [f"XSAL{index} vdd 0 sae rst_n sal{index} vdd 0 sense_amp" for index in range(count)]
+
+
 def loads(table, schematic_replica):
     lines = [f"XCW{name} {name} 0 cparasitic c={load:.4g}f" for name, load in table.items()]
     if schematic_replica:
@@ -263,7 +273,7 @@ def read_deck(header, cells_path, vdd, read_slice, extracted, schematic_replica)
         lines += [f"XCW{line}{column} {line}{column} 0 cparasitic c={SCHEMATIC_WIRES['bitline']}f"
                   for column in COLUMNS for line in ("bl", "blb")]
         lines += [f"XCWwl{index} wl{index} 0 cparasitic c={SCHEMATIC_WIRES['word_line']}f" for index in range(ROWS)]
-    lines += loads(READ_LOADS, schematic_replica)
+    lines += loads(READ_LOADS, schematic_replica) + amplifiers(BITS - len(COLUMNS))
 
     # sensed columns
     for column in COLUMNS:
@@ -368,7 +378,7 @@ def search_deck(header, cells_path, vdd, load_slice, extracted, schematic_replic
     """The replica path again, firing a second amplifier whose inputs are held at the search levels."""
     pins = ["CLK", "RST_N", "CE", "WE"]
     lines = front(f"* sense offset search at {os.environ.get('SIGNOFF_CORNER', '')}", header, cells_path, vdd, pins)
-    lines += loads(SEARCH_LOADS, schematic_replica)
+    lines += loads(SEARCH_LOADS, schematic_replica) + amplifiers(BITS - 1)
 
     # Bitline copy: the sensed column with its word lines low. Switches
     # hold both inputs at the search levels and open one stage ahead of

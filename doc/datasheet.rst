@@ -78,25 +78,30 @@ access flop sets ACC. RD, the registered read mode, settles at clock-to-Q
 and turns the clamps on before the word line rises. WLEN follows ACC
 through a delay matched to the predecoder, so the selected word line rises
 only after the address has settled, and it settles at the clamped level.
-The replica word line rises with it at the same level, and four replica
-cells discharge the replica bitline. When the detector trips, SAE fires
-the sixteen StrongARM sense amplifiers and DONE clears ACC. The word line
-falls, the precharge turns on once the word line is below 10 % of VDD,
-and the set-reset latches hold Q until the next read.
+The replica word line starts two stages earlier, at the same level, and
+four replica cells discharge the replica bitline. The lead takes up part
+of the delay from the detector to SAE, so the replica sets the bitline
+split at SAE (section 4.2). When the detector trips, SAE fires the
+sixteen StrongARM sense amplifiers, the replica word line closes, and
+DONE clears ACC. The data word line closes through the WLEN delay, the
+precharge turns on once it is below 10 % of VDD, and the set-reset latches
+hold Q until the next read. The data flops are not clocked in a read.
 
 3.2 Write
 ---------
 
 RD stays low in a write, so the clamps are off and the selected word line
-reaches VDD. The write drivers are enabled once the precharge is off and
-the registered data has settled. DONE comes from the falling edge of CLK,
+reaches VDD. The data flops take D only in a write, through a clock gated
+by CE and WE as latched while CLK is low. The write drivers are enabled
+once the precharge is off and the registered data has settled. DONE comes from the falling edge of CLK,
 so a write lasts half a clock period. Q is not changed by a write.
 
 3.3 Reset and standby
 ---------------------
 
-RST_N low clears the input flops, the access flop and the output latches,
-so Q reads 0. A reset during a write holds the address until the word line
+RST_N low clears the input flops, the access flop, SAE and the output
+latches, so Q reads 0 within about 1.1 ns, also while SAE is high after a
+read. A reset during a write holds the address until the word line
 has fallen, so no other row is written. In standby CE is low and CLK is
 stopped low. A clock stopped high during a write keeps that word line on.
 
@@ -168,9 +173,17 @@ in the table below.
 
 .. include:: tables/macro.rst
 
-The read energy misses its limit. The sixteen sense amplifiers take about
-2.5 pJ of a read, 60 fJ each of it in their drawn wiring, and three
-attempts to bring it down are recorded in the project's pending list.
+The read energy of the pattern at tt is split by block in the table
+below. Each block is on a supply of its own, and each block's idle
+current is taken out.
+
+.. include:: tables/energy.rst
+
+The sense amplifiers take the largest share. About 55 fJ of each fire is
+in the drawn wiring of the amplifier, which is placed two columns wide in
+two tiers. The bitlines still swing close to ground after SAE, because the
+word line stays up until the level held below VDD has settled (section
+4.2), so the precharge restores the whole swing.
 
 4.2 Word line and timing
 ------------------------
@@ -181,6 +194,15 @@ Its figures are given at both supply ends in the table below. The
 underdrive is VDD less the highest word line in each of two reads.
 
 .. include:: tables/word_line.rst
+
+The bitline split at SAE is set by the replica. The pattern gives the
+least and largest split over every bit of its reads on nominal devices.
+The sense bench reads one column for 1 and one for 0 with 30 mismatch
+samples at each corner, and searches the amplifier's offset in a copy of
+the same column at the bitline levels of that read. The margin is the
+split less the offset, as mean over sigma.
+
+.. include:: tables/read_path.rst
 
 4.3 Margins and array yield
 ---------------------------

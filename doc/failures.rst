@@ -507,16 +507,27 @@ block on its own VDD source ran through the first 3 ns, where the ammeter
 deck stopped at once. The pattern deck now gives each block its own
 supply.
 
-42. Split from a replica lead spread too widely
-===============================================
+42. Split set against a light SAE load
+======================================
 
 With the replica word line started from acc_6, four stages ahead of the
 data word lines, the pattern bench gave a smallest split of 135 to 204 mV
-over the five corners on nominal devices. The sense bench at ss with its
-30 samples (``signoff sim signoff/sram16x16.toml sense --corner ss`` on
-commit 3420006) found splits of 61 to 160 mV with a sigma of 24.8 mV, and
-missed sense_margin_wcd with a sigma/mean of 0.256. The split was the
-small difference between the replica's lead and the detector-to-SAE
-delay, so every mismatch in either moved it by a large share. Started
-from acc_8, two stages ahead, the same run gave splits of 170 to 281 mV
-and a sigma/mean of 0.132 (eight sigma), with every sense row met at ss.
+over the five corners with the landed amplifier. The sense bench at ss
+(``signoff sim signoff/sram16x16.toml sense --corner ss`` on commit
+3420006) found splits of 61 to 160 mV with a sigma of 24.8 mV over its 30
+samples and missed sense_margin_wcd with a sigma/mean of 0.256. The split
+was the small difference between the replica's lead and the
+detector-to-SAE delay, so every mismatch in either moved it by a large
+share. Started from acc_8, the same bench met every sense row at ss with a
+sigma/mean of 0.132, but the pattern then gave 451 mV at tt and 498 to
+550 mV at ff, over the split ceiling of 450 mV, and 4.40 pJ a read.
+
+The bench had loaded SAE with 2.2 fF of gate for each amplifier it left
+out, while the drawn amplifier carries about 9.5 fF of its own SAE wiring
+besides its gates. With the fourteen other amplifiers built into the
+bench, its nominal split at tt came to 452 mV against the pattern's 451 mV
+for acc_8. On that load the tap went back to acc_6: 277 mV at tt and
+343 mV at ff nominal, and at ss a sigma/mean of about 0.18 (5.7 sigma).
+The bench's clock edge also moved from 1.0 to 1.5 ns, because the
+sixteen amplifiers on RST_N held its release past the first edge at ss,
+and the access flop did not set.

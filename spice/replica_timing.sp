@@ -39,19 +39,18 @@ XNW3 WLEN   wlen_n VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XPW3 WLEN   wlen_n VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 
 * replica word-line driver, a copy of wl_driver selected by RD
-* RWL starts from acc_8, two stages and the WLEN net ahead of the data
-* word lines. The lead takes up part of the detector-to-SAE delay, so
+* RWL starts from acc_6, four stages and the WLEN net ahead of the data
+* word lines. The lead takes up most of the detector-to-SAE delay, so
 * that the split at SAE follows the replica cells rather than the logic.
-* Started from WLEN the split was 0.8 V at tt. From acc_6 it was near
-* 100 mV at ss, but it then came from a small difference of two large
-* delays, and its sigma over mismatch was a quarter of its mean.
+* Started from WLEN the split was 0.8 V at tt. From acc_8 it was 450 mV
+* at tt and 515 mV at ff once SAE carried the drawn amplifiers.
 * sae_n closes RWL at SAE.
 XNR1 rsel_n RD    nr1 VSS sg13_lv_nmos w=0.60u l=0.13u
 XNR2 nr1    sae_n nr2 VSS sg13_lv_nmos w=0.60u l=0.13u
-XNR3 nr2    acc_8 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XNR3 nr2    acc_6 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XPR1 rsel_n RD    VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPR2 rsel_n sae_n VDD VDD sg13_lv_pmos w=0.50u l=0.13u
-XPR3 rsel_n acc_8 VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+XPR3 rsel_n acc_6 VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XPRD RWL rsel_n VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=2
 XNRD RWL rsel_n VSS VSS sg13_lv_nmos w=0.80u l=0.13u
 XNRP rcl VSS RWL VDD sg13_lv_pmos w=1.10u l=0.26u
