@@ -58,6 +58,17 @@ set_input_delay -clock clk -max 11.5 [get_ports wlen]   ;# a write's falls 0.40 
 set_input_delay -clock clk -min 0.3  [get_ports wlen]   ;# rises 0.85 ns after CLK at slow
 
 # ==================================================================
+# Data clock gate
+# ==================================================================
+# The data flops are clocked by clk and the write enable, which a latch
+# holds while clk is high. OpenSTA infers the gating check on the AND
+# gate. write_sdc leaves set_clock_gating_check out, so the flow's later
+# stages check the gate with no margin, and corner_sta.tcl reads this
+# file in place of 6_final.sdc.
+
+set_clock_gating_check -setup 0.10 -hold 0.05
+
+# ==================================================================
 # Outputs to the macro
 # ==================================================================
 # The edge that starts an access launches every output, and each must

@@ -5,6 +5,7 @@
 set corner  $::env(CORNER)
 set results $::env(RESULTS)
 set work    $::env(WORK)
+set flow    [file dirname [file normalize [info script]]]
 
 # Liberty and RC scale of each corner. The flow extracts one nominal
 # RC. On this layout the kit's OpenRCX corner rule sets give 11.5% more
@@ -23,9 +24,11 @@ set scale   [dict get $corners $corner scale]
 # Each corner has a session of its own, because a second adjust_rc in
 # one session was seen to scale wrong.
 
+# The flow's own SDC, not 6_final.sdc, because write_sdc drops
+# set_clock_gating_check and the gate would be checked with no margin.
 read_liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/$liberty
 read_db      $results/6_final.odb
-read_sdc     $results/6_final.sdc
+read_sdc     $flow/constraint.sdc
 
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
@@ -44,10 +47,30 @@ if {[file size $work/check_setup_$corner.rpt] > 0} {
 # ==================================================================
 # Report
 # ==================================================================
-# The slacks include the recovery and removal checks of the clears.
+# The slacks include the recovery and removal checks of the clears and
+# the gating check of the data clock.
 
-set setup [sta::worst_slack -max]
-set hold  [sta::worst_slack -min]
+set ends [find_timing_paths -path_delay max -group_path_count 10000 -endpoint_path_count 1]
+
+set gating 0
+foreach end $ends {
+    incr gating [$end is_gated_clock]
+}
+if {$gating == 0} {
+    error "no clock gating check at $corner, so the data clock enable is untimed"
+}
+
+# The enable latch borrows from its closing edge, and a borrowing latch
+# ends with a slack of exactly zero. Its late side is checked again at
+# the gate, so only a latch end that misses counts here.
+set setup 1e30
+foreach end $ends {
+    set slack [sta::time_sta_ui [$end slack]]
+    if {![$end is_latch_check] || $slack < 0} {
+        set setup [expr {min($setup, $slack)}]
+    }
+}
+set hold [sta::worst_slack -min]
 
 set report [open $work/slack_$corner.rpt w]
 puts $report "corner $corner"

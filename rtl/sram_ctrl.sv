@@ -33,6 +33,23 @@ module sram_ctrl (
     assign acc_clear_n  = rst_n & ~done;
 
     // ==============================================================
+    // Data clock
+    // ==============================================================
+
+    logic write_enable;
+    logic data_clk;
+
+    // A latch and an AND gate stand in for sg13g2_lgcp_1, which the
+    // flow's platform lists as dont-use. The enable is latched while clk
+    // is low, so it is steady through the high phase and data_clk cannot
+    // glitch.
+    always_latch
+        if (!clk)
+            write_enable <= ce & we;
+
+    assign data_clk = clk & write_enable;
+
+    // ==============================================================
     // Registers
     // ==============================================================
 
@@ -44,17 +61,23 @@ module sram_ctrl (
             a_q <= a;
     end
 
-    // Data and mode
+    // Mode
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            d_q  <= '0;
             we_q <= 1'b0;
             rd   <= 1'b0;
         end else begin
-            d_q  <= d;
             we_q <= ce & we;
             rd   <= ce & ~we;
         end
+    end
+
+    // Data, clocked in writes only
+    always_ff @(posedge data_clk or negedge rst_n) begin
+        if (!rst_n)
+            d_q <= '0;
+        else
+            d_q <= d;
     end
 
     // Access flag

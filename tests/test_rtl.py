@@ -126,7 +126,8 @@ def test_no_extra_buffering(built):
     rows = instances(built["sp"].read_text())
     kinds = [kind for kind, _ in rows]
     assert kinds.count("sg13g2_dfrbpq_1") == 23
-    assert len(rows) <= 27
+    assert kinds.count("sg13g2_dlhq_1") == 1
+    assert len(rows) <= 30
     assert not [kind for kind in kinds if "buf" in kind or "dlygate" in kind]
 
 
@@ -145,7 +146,8 @@ def test_transistor_count_in_header(built):
     rows = instances(built["sp"].read_text())
     total = sum(devices[kind] for kind, _ in rows)
     assert f"{len(rows)} cells, {total} transistors" in built["sp"].read_text()
-    assert total == 23 * 32 + 4 * 6
+    # flops, enable latch, clock inverter and five two-input gates
+    assert total == 23 * 32 + 18 + 2 + 5 * 6
 
 
 def test_pins_by_name(built):
@@ -170,10 +172,25 @@ def test_pins_by_name(built):
         assert kind == "sg13g2_or2_1"
         assert {clear["A"], clear["B"]} == {"RST_N", "WLEN"}
 
+    # data clock, CLK and the enable latched while CLK is low
+    gated = {drivers[f"DQ{bit}"][1]["CLK"] for bit in range(16)}
+    assert len(gated) == 1
+    kind, gate = drivers[gated.pop()]
+    assert kind == "sg13g2_and2_1"
+    assert "CLK" in (gate["A"], gate["B"])
+    enable = gate["B"] if gate["A"] == "CLK" else gate["A"]
+    kind, latch = drivers[enable]
+    assert kind == "sg13g2_dlhq_1"
+    kind, clock_n = drivers[latch["GATE"]]
+    assert (kind, clock_n["A"]) == ("sg13g2_inv_1", "CLK")
+    kind, both = drivers[latch["D"]]
+    assert kind == "sg13g2_and2_1"
+    assert {both["A"], both["B"]} == {"CE", "WE"}
+
     # data, plain reset
     for bit in range(16):
         kind, flop = drivers[f"DQ{bit}"]
-        assert (flop["CLK"], flop["D"], flop["RESET_B"]) == ("CLK", f"D{bit}", "RST_N")
+        assert (flop["D"], flop["RESET_B"]) == (f"D{bit}", "RST_N")
 
 
 def test_json_pin_order_ignored(built):
@@ -274,6 +291,8 @@ def test_bench_gates(built):
     ("addr_clear", "assign addr_clear_n = rst_n | wlen;", "assign addr_clear_n = rst_n;"),
     ("acc_clear",  "assign acc_clear_n  = rst_n & ~done;", "assign acc_clear_n  = rst_n;"),
     ("read_mode",  "rd   <= ce & ~we;", "rd   <= ~we;"),
+    ("data_enable", "write_enable <= ce & we;", "write_enable <= ce;"),
+    ("data_clock", "assign data_clk = clk & write_enable;", "assign data_clk = clk;"),
 ])
 def test_bench_catches_fault(built, name, old, new):
     source = RTL.read_text()

@@ -102,20 +102,23 @@ module sram_ctrl_tb;
         check_flags("reset", 1'b0, 1'b0, 1'b0);
         armed = 1'b1;
 
+        // The first edge out of reset writes FFFF
         @(negedge clk);
         rst_n = 1'b1;
 
         // Chip enable low
         access(1'b0, 1'b0, 4'h5, 16'h1234);
         check("a_q, ce low", a_q, 4'h5);
-        check("d_q, ce low", d_q, 16'h1234);
+        check("d_q, ce low", d_q, 16'hFFFF);
         check_flags("ce low", 1'b0, 1'b0, 1'b0);
         access(1'b0, 1'b1, 4'h6, 16'h4321);
+        check("d_q, ce low, we high", d_q, 16'hFFFF);
         check_flags("ce low, we high", 1'b0, 1'b0, 1'b0);
 
         // Read
         access(1'b1, 1'b0, 4'h3, 16'hA5A5);
         check("a_q, read", a_q, 4'h3);
+        check("d_q, read", d_q, 16'hFFFF);
         check_flags("read", 1'b1, 1'b0, 1'b1);
         #3;
         pulse_done();
@@ -133,9 +136,21 @@ module sram_ctrl_tb;
         pulse_done();
         check("we_q after done", we_q, 1'b1);
 
+        // Enable raised while clk is high, which must not clock the data
+        access(1'b1, 1'b0, 4'h4, 16'h0F0F);
+        check("d_q, read after write", d_q, 16'h5A5A);
+        we = 1'b1;
+        d  = 16'hF0F0;
+        #3;
+        check("d_q, we raised with clk high", d_q, 16'h5A5A);
+        pulse_done();
+        access(1'b0, 1'b1, 4'h4, 16'h3C3C);
+        check("d_q, idle after write", d_q, 16'h5A5A);
+
         // Back to back, a done pulse in every cycle
         access(1'b1, 1'b0, 4'h1, 16'h0001);
         check("a_q, read 1", a_q, 4'h1);
+        check("d_q, read 1", d_q, 16'h5A5A);
         check_flags("read 1", 1'b1, 1'b0, 1'b1);
         #3;
         pulse_done();
@@ -147,10 +162,12 @@ module sram_ctrl_tb;
         pulse_done();
         access(1'b1, 1'b0, 4'hF, 16'h0000);
         check("a_q, read 15", a_q, 4'hF);
+        check("d_q, read 15", d_q, 16'h8000);
         check_flags("read 15", 1'b1, 1'b0, 1'b1);
         #3;
         pulse_done();
         access(1'b0, 1'b0, 4'hF, 16'h0000);
+        check("d_q, idle after back to back", d_q, 16'h8000);
         check_flags("idle after back to back", 1'b0, 1'b0, 1'b0);
 
         // done held high over a clock edge
@@ -186,13 +203,16 @@ module sram_ctrl_tb;
         check("a_q, clocked in reset", a_q, 4'h0);
         check_flags("clocked in reset", 1'b0, 1'b0, 1'b0);
 
-        // Recovery
+        // Recovery, idle on the first edge
         @(negedge clk);
+        ce    = 1'b0;
         rst_n = 1'b1;
         access(1'b1, 1'b0, 4'h7, 16'h00FF);
         check("a_q after reset", a_q, 4'h7);
-        check("d_q after reset", d_q, 16'h00FF);
+        check("d_q, read after reset", d_q, 16'h0000);
         check_flags("read after reset", 1'b1, 1'b0, 1'b1);
+        access(1'b1, 1'b1, 4'h7, 16'h00FF);
+        check("d_q, write after reset", d_q, 16'h00FF);
 
         // Summary
         armed = 1'b0;
