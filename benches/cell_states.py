@@ -31,6 +31,7 @@ CELLS_A_LINE = 4
 DECKS = {
     "benches/wl_level.sp":    ("xarr.xr{row}c{column}.{side}",      {5: 0x0000}),
     "benches/reset_write.sp": ("xdut.xarr.xr{row}c{column}_{side}", {0: 0xAAAA, 9: 0x5555}),
+    "benches/reset_read.sp":  ("xdut.xarr.xr{row}c{column}_{side}", {6: 0xFFFF}),
 }
 
 

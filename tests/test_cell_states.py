@@ -66,3 +66,12 @@ def test_reset_write_deck_reads_back():
     bits = held(text, node)
     assert word(bits, 0) == 0x5555 and word(bits, 9) == 0xAAAA
     assert word(bits, 3) == 0x5555
+
+
+def test_reset_read_deck_reads_back():
+    text = (ROOT / "benches/reset_read.sp").read_text()
+    node, first_writes = cell_states.DECKS["benches/reset_read.sp"]
+    bits = held(text, node)
+    assert first_writes == {6: 0xFFFF}
+    assert word(bits, 6) == 0x0000
+    assert word(bits, 5) == 0x5555 and word(bits, 7) == 0x5555
