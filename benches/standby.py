@@ -24,21 +24,33 @@ BLOCKS = {
     "replica":   ("XRT", "XRC"),
 }
 
-# Leakiest reachable state: a read of row 15 holding all zeros with
-# D = 0xFFFF on the pins, then the clock stopped low and A and D at 0. The
-# flops then hold the opposite of their inputs, and every output latch
-# holds 0.
-STATE_ROW, STATE_DATA = 15, 0xFFFF
+# Leakiest reachable state: the data flops hold the opposite of their
+# inputs and every output latch holds 0. The flops are clocked in writes
+# only, so FFFF is written into row 14 first with D = FFFF, and row 15,
+# which holds zeros, is read next with D = 0. The clock then stops low and
+# CE and A fall to 0.
+STATE_ROW, WRITE_ROW, STATE_DATA = 15, 14, 0xFFFF
 EDGE = 100e-12
-RESET_RELEASE, CLOCK_RISE, PINS_IDLE = 2e-9, 5e-9, 20e-9
-WINDOW = (40e-9, 60e-9)
+RESET_RELEASE, WRITE_EDGE, READ_EDGE, CLOCK_HIGH = 2e-9, 5e-9, 25e-9, 10e-9
+DATA_DOWN, PINS_IDLE = 20e-9, 40e-9
+WINDOW = (60e-9, 80e-9)
 
 # Newton stalled in the idle tail on the noise node (NOI) inside one off
 # PMOS, XP14 of the RD flop, which has no DC path and next to no charge and
 # jumps by tens of uV from step to step. Each stalled step ran to ngspice's
 # 100 iterations before it was cut, so vntol is raised to 10 uV. That
 # loosens only nodes within 10 mV of ground, since reltol holds the rest.
-OPTIONS = macro.OPTIONS + " vntol=1e-5"
+#
+# KLU takes a diagonal pivot down to pivrel times the largest entry of its
+# column, and ngspice reuses the pivots of the first transient step from
+# then on. At the default of 1e-3 the netlist with the gated data clock
+# carried tens of uV of rounding noise on the low storage nodes of a few
+# cells in reset, and after D fell the NOI node of XN10 in one data flop
+# jumped by mV, so most steps missed vntol and were cut. pivrel is set to 1
+# (plain partial pivoting), which cured both, while 0.1 cured only the
+# noise in reset. On the old control this moved the total by 0.06 nA of
+# 1.86 uA.
+OPTIONS = macro.OPTIONS + " vntol=1e-5 pivrel=1"
 
 
 def fail(message):
@@ -88,10 +100,11 @@ def cell_nodes(text):
 
 
 def cell_states(nodes):
-    """Checkerboard in every row but the state row, which holds zeros."""
+    """Checkerboard, but for the read row of zeros and the written row."""
+    words = {STATE_ROW: 0, WRITE_ROW: STATE_DATA}
     states = []
     for row in range(ROWS):
-        word = 0 if row == STATE_ROW else pattern.checkerboard_word(row)
+        word = words.get(row, pattern.checkerboard_word(row))
         for column in range(BITS):
             bit = (word >> column) & 1
             states.append((*nodes(row, column), bit))
@@ -106,18 +119,30 @@ def stimulus(vdd):
     ramp = EDGE / 0.8
 
     def step(time, start, stop):
-        return [(0.0, start * vdd), (time - ramp / 2, start * vdd), (time + ramp / 2, stop * vdd)]
+        return [(time - ramp / 2, start * vdd), (time + ramp / 2, stop * vdd)]
 
+    def levels(start, changes):
+        points = [(0.0, start * vdd)]
+        level = start
+        for time, value in changes:
+            if value != level:
+                points += step(time, level, value)
+                level = value
+        return points
+
+    clock = []
+    for edge in (WRITE_EDGE, READ_EDGE):
+        clock += [(edge, 1), (edge + CLOCK_HIGH, 0)]
     points = {
-        "CLK":   step(CLOCK_RISE, 0, 1)[:3] + [(CLOCK_RISE + 10e-9 - ramp / 2, vdd), (CLOCK_RISE + 10e-9 + ramp / 2, 0.0)],
-        "RST_N": step(RESET_RELEASE, 0, 1),
-        "CE":    step(PINS_IDLE, 1, 0),
-        "WE":    [(0.0, 0.0)],
+        "CLK":   levels(0, clock),
+        "RST_N": levels(0, [(RESET_RELEASE, 1)]),
+        "CE":    levels(1, [(PINS_IDLE, 0)]),
+        "WE":    levels(1, [(DATA_DOWN, 0)]),
     }
     for bit in range(4):
-        points[f"A{bit}"] = step(PINS_IDLE, (STATE_ROW >> bit) & 1, 0)
+        points[f"A{bit}"] = levels((WRITE_ROW >> bit) & 1, [(DATA_DOWN, (STATE_ROW >> bit) & 1), (PINS_IDLE, 0)])
     for bit in range(BITS):
-        points[f"D{bit}"] = step(PINS_IDLE, (STATE_DATA >> bit) & 1, 0)
+        points[f"D{bit}"] = levels((STATE_DATA >> bit) & 1, [(DATA_DOWN, 0)])
     return points
 
 
@@ -141,7 +166,8 @@ def deck(header, cells_path, nodes, vdd):
         high, low = (q, qb) if bit else (qb, q)
         lines.append(f".ic v({high})={{vdd}} v({low})=0")
 
-    saved = ["i(vdd)"] + [f"i(v.xdut.v{block})" for block in BLOCKS] + [f"v(q{bit})" for bit in range(BITS)]
+    saved = (["i(vdd)"] + [f"i(v.xdut.v{block})" for block in BLOCKS] + [f"v(q{bit})" for bit in range(BITS)]
+             + [f"v(xdut.dq{bit})" for bit in range(BITS)])
     lines += ["", ".save " + " ".join(saved), f".tran 50p {WINDOW[1]:.6g} 0 500p", ""]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata wave.txt " + " ".join(saved), ".endc", ".end", ""]
     return "\n".join(lines)
@@ -170,6 +196,9 @@ def run():
     wrong = [bit for bit in range(BITS) if pattern.mean_current(wave, f"v(q{bit})", *WINDOW) > vdd / 2]
     if wrong:
         fail(f"outputs {wrong} hold 1 after a read of zeros; the state was not reached")
+    cleared = [bit for bit in range(BITS) if pattern.mean_current(wave, f"v(xdut.dq{bit})", *WINDOW) < vdd / 2]
+    if cleared:
+        fail(f"data flops {cleared} hold 0 after the write of {STATE_DATA:04X}; the state was not reached")
 
     print(f"standby_ua = {total * 1e6:.4f}")
     parts = 0.0
