@@ -531,3 +531,46 @@ for acc_8. On that load the tap went back to acc_6: 277 mV at tt and
 The bench's clock edge also moved from 1.0 to 1.5 ns, because the
 sixteen amplifiers on RST_N held its release past the first edge at ss,
 and the access flop did not set.
+
+43. Latch time borrowing hid the logic's slack
+==============================================
+
+The first routed run of the control with its clock-gating latch reported
+a setup slack of exactly 0.0000 ns at both corners (``signoff sim
+signoff/sram16x16.toml logic_flow``). OpenSTA reports a latch that borrows
+time as zero slack, so the worst path was hidden behind it. The
+per-corner timing leaves latch ends out of the worst slack unless they
+miss, and fails if it finds no clock-gating check. The same run had no
+clock-gating margins, because the flow's written SDC drops
+set_clock_gating_check, so the per-corner timing reads flow/constraint.sdc
+itself. The routed control then gave 0.0642 ns of setup slack at slow and
+a gating check with 2.713 ns of setup slack.
+
+44. Q cleared later than the first reset-in-read window
+=======================================================
+
+The first reset-in-read deck counted Q from 0.5 ns after RST_N falls and
+found all 16 bits still high (``signoff sim signoff/sram16x16.toml
+reset_read --corner tt``). The clear runs through the SAE latch, the
+amplifiers and their set lines, and Q falls about 1.1 ns after RST_N, so
+it is still high when a 1 ns pulse ends. The window starts 2 ns after
+RST_N falls. On a copy without the SAE latch's RST_N input the same deck
+gives 16 bits wrong with Q held at 1.20 V.
+
+45. Standby deck crawled with the gated data clock
+==================================================
+
+With the data flops clocked through the new gate, one sample of the
+standby bench ran into its 10-minute limit at ff (``signoff sim
+signoff/sram16x16.toml standby --corner ff``). Over the first 1.2 ns,
+still in reset, the deck took 1559 Newton iterations at 61 time points
+against 52 at 16 with the old control, and the same circuit with its
+control cells listed in the old order took 61. KLU accepts a diagonal
+pivot down to pivrel times the largest entry of its column and keeps the
+pivots of the first step, and with the new order the rounding noise on a
+few low storage nodes (up to 88 uV) exceeded vntol. After D fell, the
+noise node of XN10 in one data flop jumped by up to 2.2 mV as well.
+pivrel is set to 1 in the standby bench, which ran the whole deck in
+99 CPU s and moved the old control's total by 0.06 nA of 1.86 uA. Two of
+30 samples at ff still took 262 and 450 CPU s, so the bench's time limit
+was raised to 20 minutes.
