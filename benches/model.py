@@ -358,7 +358,7 @@ def parameters(told, folder):
     supplies = sorted(set(FIT_SUPPLIES) | {round(corner_vdd, 4)})
     text = macro.netlist(told["netlist"], kit=KIT)
     cells_path = folder / "netlist.spice"
-    cells_path.write_text(text)
+    cells_path.write_text(pattern_bench.supplied(text))
     read_slice, _, extracted = sense.array_slice(text, "read_slice", [COLUMN], FIRST_ROW)
     column_slice, _, _ = sense.array_slice(text, "column_slice", [COLUMN])
     schematic_replica = not macro.is_extracted(macro.subcircuit(text, "replica_column"))
@@ -653,7 +653,7 @@ def run():
                    retry=pattern_bench.deck(told["header"], cells_path, SEQUENCE, vdd,
                                             pattern_bench.RETRY_STEP, macro.RETRY_OPTIONS))
     wave = pattern.read_wrdata(folder / "wave.txt")
-    macro.check_start_current(wave["time"], wave["i(vdd)"])
+    macro.check_start_current(wave["time"], pattern_bench.supply_current(wave))
     transistor = pattern.score(wave, SEQUENCE, vdd=vdd)
     transistor_underdrive = (vdd - pattern.read_level(wave, SEQUENCE)) * 1000
     transistor_split = pattern.sense_split(wave, SEQUENCE, vdd=vdd) * 1000

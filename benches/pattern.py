@@ -81,6 +81,16 @@ def deck(header, cells_path, cycles, vdd, maximum_step=MAXIMUM_STEP, options=OPT
     return "\n".join(lines)
 
 
+def supplied(text):
+    """A netlist with the top level's copy that has a supply pin a block, which the deck instantiates."""
+    return text + "\n" + macro.block_supplies(text) + "\n"
+
+
+def supply_current(wave):
+    """The whole macro's supply current, as the sum of the blocks' sources."""
+    return sum(wave[f"i(vdd{block})"] for block, _ in macro.BLOCKS)
+
+
 def main():
     try:
         run()
@@ -96,13 +106,12 @@ def run():
     cycles = pattern.sequence()
 
     cells_path = folder / ("netlist_aged.spice" if aged else "netlist.spice")
-    text = macro.netlist(told["netlist"], aged, SHIFT)
-    cells_path.write_text(text + "\n" + macro.block_supplies(text) + "\n")
+    cells_path.write_text(supplied(macro.netlist(told["netlist"], aged, SHIFT)))
     cpu = macro.simulate(folder, "pattern", deck(told["header"], cells_path, cycles, vdd),
                          retry=deck(told["header"], cells_path, cycles, vdd, RETRY_STEP, macro.RETRY_OPTIONS))
 
     wave = pattern.read_wrdata(folder / "wave.txt")
-    wave["i(vdd)"] = sum(wave[f"i(vdd{block})"] for block, _ in macro.BLOCKS)
+    wave["i(vdd)"] = supply_current(wave)
     macro.check_start_current(wave["time"], wave["i(vdd)"])
     result = pattern.score(wave, cycles, vdd=vdd)
     start, stop = pattern.standby_window(cycles)
