@@ -12,9 +12,8 @@ wire capacitors at the opposite extreme to the transistors. Each run keeps
 its 30 mismatch samples, so every margin row is judged as in CI. The
 figures below come from one run of ``make crossings CROSS_BENCHES="snm
 write_margin wl_mismatch wl_level"`` (49.6 min wall, 79.7 CPU min on two
-cores), with the array and replica column extracted, and the sense bench
-from ``make crossings CROSS_BENCHES=sense CROSS_FLAGS="--samples 0"
-CROSS_OUT=build/crossings_sense``, one nominal read at each crossing.
+cores), with the array and replica column extracted. The sense bench ran later,
+on the redesigned read path, as section 2 says.
 
 The crossings are the following.
 
@@ -153,9 +152,12 @@ the row sweeps it, both supplies.
      - 0.276
      - 0.170
 
-The nominal read of the sense bench (4.5 min wall for the six crossings)
-gave the following split, offset and worse margin, in mV, with the drawn
-amplifier.
+The sense bench was run again at the six crossings after the read path
+was redesigned, with the replica word line ahead of the data word lines,
+the amplifier redrawn two columns wide, and the other fourteen amplifiers
+on SAE (``make crossings CROSS_BENCHES=sense CROSS_FLAGS="--samples 0 -j
+1"`` on commit 34f5e2b, one nominal read at each crossing, 6.8 min wall).
+It gave the following split at SAE, offset and worse margin, in mV.
 
 .. list-table::
    :header-rows: 1
@@ -165,36 +167,37 @@ amplifier.
      - Offset
      - Worse margin
    * - ss_1v08_0c
-     - 819.8
-     - 88.4
-     - 731.4
+     - 252.8
+     - 2.4
+     - 250.4
    * - ff_1v08_85c
-     - 801.2
-     - -11.2
-     - 790.0
+     - 277.0
+     - -22.9
+     - 254.0
    * - fs_1v32_0c
-     - 1049.8
-     - -0.5
-     - 1049.3
+     - 355.5
+     - -8.3
+     - 347.2
    * - sf_1v08_85c
-     - 725.5
-     - -11.2
-     - 714.3
+     - 231.7
+     - -12.2
+     - 219.5
    * - ss_bcs
-     - 802.6
-     - 67.9
-     - 734.8
+     - 257.3
+     - 2.4
+     - 254.9
    * - ff_wcs
-     - 979.0
-     - 3.4
-     - 975.6
+     - 327.3
+     - -38.6
+     - 288.7
 
-At ss the offset that the bench finds is 68 to 88 mV on nominal devices,
-against 11 mV of sigma and a few mV of mean in the amplifier's own offset
-bench, whose inputs sit near VDD. The macro's bench searches at the common
-mode of the read (0.63 V at ss), where the drawn amplifier decides
-more slowly. Its cause was not traced further. The margin stays above
-700 mV.
+The split stays between 232 and 356 mV, so the replica sets it at every
+crossing, and no read returns to full swing. The offset search now runs
+at the bitline levels of the read and reads the decision within twice the
+data amplifier's own time. At ss it finds 2.4 mV, close to the
+amplifier's own bench. At ff and 1.32 V with the worst-case wiring it
+finds -38.6 mV on nominal devices, against about -1 mV in the amplifier's
+own bench at ff. Its cause was not traced. The margin stays above 219 mV.
 
 With mismatch, the read word line stayed between 80.0 mV (ff_1v08_85c)
 and 129.7 mV (ss_1v08_0c at 1.32 V) below VDD in every sample.
