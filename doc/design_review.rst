@@ -13,9 +13,9 @@ added two cases (13 and 14). A review of the landed schematic macro,
 which read its netlists, benches and control logic and ran decks of its
 own, added findings 15 to 21. A review of the drawn core, with the
 array, the replica column and the sense amplifier extracted, added
-findings 22 to 27. Findings 1 to 21 and 25 were taken into the design;
-22, 23, 24, 26 and 27 are open and stay in the table until the read path
-is redesigned. No fix eases a limit of the specification.
+findings 22 to 27. Every finding was taken into the design. Two parts
+stay open: the word line does not close at SAE (22), and the read energy
+is 2 % over its limit (23). No fix eases a limit of the specification.
 
 2. Findings
 ===========
@@ -261,30 +261,49 @@ the fix, and the bench, row or test that covers it now.
        falling bitline is near ground 70 to 170 ps after SAE, and the word
        line stays on 0.47 to 1.16 ns after SAE.
      - high
-     - Open. The read path is to be designed as one budget: a short path
-       from the detector to SAE, so that the replica sets a split near the
-       sense amplifier's need, and the word line closing at SAE.
-     - open; split_mv of the pattern bench at every corner, sense rows,
-       read_energy
+     - The replica word line starts from acc_6, four stages and the WLEN
+       net ahead of the data word lines, and closes at SAE. The detector
+       is skewed to trip high, the read done is a NAND2 of det and ACC,
+       and the SAE latch and buffer are sized by logical effort. The
+       pattern gives a split of 274 to 305 mV at tt and 339 to 370 mV at
+       ff (``signoff sim`` of pattern, commit 34f5e2b), and the sense
+       bench at ss 5.7 sigma of margin over 30 samples. The word line
+       still closes through ACC: closed at the read done it never reached
+       its clamp level and held 175 mV below VDD at tt (design failure
+       33), so the bitlines still swing near ground after SAE.
+     - row split_ceiling (largest split at most 450 mV at every corner),
+       sense rows; the word line's close is listed open in the pending
+       list
    * - 23
      - The read-energy row was held out of reach without a breakdown. At
        tt the sense amplifiers take 2.35 of 4.36 pJ, the replica timing
        0.80, the control 0.67 (0.34 of it in the data flops, clocked on
        every read) and the precharge 0.35.
      - high
-     - Open. A read-energy budget by block is to be set and met, with the
-       amplifier sized to the designed split, the data flops loaded only
-       in writes, and the bitline swing limited by finding 22.
-     - open; read_energy with a printed breakdown by block
+     - The pattern bench puts each block on a supply of its own and
+       prints the energy by block. The data flops are clocked in writes
+       only (control 0.64 to 0.31 pJ), and the amplifier was redrawn
+       compact. The read takes 4.069 pJ at tt (``signoff sim`` of pattern,
+       commit 34f5e2b): amplifiers 2.284, replica timing 0.908, precharge
+       0.392, control 0.312, rows 0.170 pJ. The row stays missed, with its
+       attempts in the pending list, because the bitlines still swing in
+       full (finding 22).
+     - read_energy with its breakdown by block in the datasheet, section
+       4.1
    * - 24
      - The drawn sense amplifier is 11.03 um wide against a column pitch
        of 4.26 um, so sixteen amplifiers cannot sit under their bitlines,
        and their long strips add about 53 fJ a fire.
      - medium
-     - Open. The amplifier is to be redrawn on the column pitch, matched
-       as its offset needs.
-     - open; drc, lvs and offset row of the sense amplifier's
-       configuration
+     - The amplifier is redrawn 8.13 um wide and 39.39 um tall, two
+       columns of 4.08 um in two tiers, with the pair and NMOS latch in
+       common centroid and the PMOS latch mirrored. Its offset sigma is
+       9.33, 8.57 and 10.58 mV at tt, ss and ff (``signoff run`` of the
+       sense amplifier's configuration, commit cb34f0f), and a fire takes
+       137 fJ at tt against 138 fJ before, because its strips still carry
+       about 55 fJ of wiring.
+     - drc, lvs and offset row of the sense amplifier's configuration;
+       tests/test_sense_layout.py holds the width to two column pitches
    * - 25
      - The pattern, word-line and reset-in-write decks started every cell
        at its metastable point (about 1 mA from VDD at t = 0), so the
@@ -305,16 +324,22 @@ the fix, and the bench, row or test that covers it now.
        RST_N does not reach the SAE latch, while the datasheet and the
        model clear Q at once.
      - medium
-     - Open. RST_N is to clear the SAE latch as a third input of the gate
-       that drives sae_b.
-     - open; a reset-in-read case beside reset_write
+     - RST_N is a third input of the gate that drives sae_b, so it clears
+       SAE, and Q falls about 1.1 ns after RST_N. A copy without it holds
+       all 16 bits at 1.20 V.
+     - row reset_in_read (bits of Q above VDD/2 from 2 ns after RST_N
+       falls inside the SAE window)
    * - 27
      - The sense bench's offset at ss is not the amplifier's offset. The
        search reads the amplifier 2 ns after SAE at a common mode near
        0.63 V, which no read has, and gives a mean of 68 to 88 mV against
        an amplifier sigma of 11.0 mV at ss.
      - medium
-     - Open. The offset is to be searched at the bitline levels that a
-       read has at SAE, and read when the data amplifier decides.
-     - open; sense rows at ss against the offset of the sense amplifier's
-       configuration
+     - The search holds the higher input at the read's higher bitline and
+       lowers the other by the step, and reads the decision within twice
+       the data amplifier's own SAE to Q. At ss it found a mean of 10.1 mV
+       and a sigma of 8.6 mV with the landed amplifier (``signoff sim`` of
+       sense at ss, commit 8562b4f), against 11.0 mV of sigma in the
+       amplifier's own run. The other fourteen amplifiers load SAE in the
+       bench, which brought its split to the pattern's.
+     - sense rows at every corner
