@@ -505,7 +505,10 @@ first run and on its repeat with shunts (``signoff sim
 signoff/sram16x16.toml pattern --corner tt``). The same deck with each
 block on its own VDD source ran through the first 3 ns, where the ammeter
 deck stopped at once. The pattern deck now gives each block its own
-supply.
+supply. The model bench, which runs the same deck for its transistor
+reference, then stopped on "unknown subckt" (``signoff sim
+signoff/sram16x16.toml model --corner tt`` on commit 34f5e2b) until its
+netlist carried the same top-level copy.
 
 42. Split set against a light SAE load
 ======================================
@@ -574,3 +577,15 @@ pivrel is set to 1 in the standby bench, which ran the whole deck in
 99 CPU s and moved the old control's total by 0.06 nA of 1.86 uA. Two of
 30 samples at ff still took 262 and 450 CPU s, so the bench's time limit
 was raised to 20 minutes.
+
+46. Model's replica scale went negative
+=======================================
+
+On the redesigned read path the model bench fitted a replica scale of
+-2.49 at tt (``signoff sim signoff/sram16x16.toml model --corner tt`` on
+the read-timing branch), because the detector now trips 0.12 to 0.19 ns
+before the data word line reaches 50 %, and the fit measured the replica
+from that point. The model times the replica from its own word line,
+started off ACC, and the stage acc_rwl was added. The model's access then
+agreed with the transistors within 3.8 % at tt, 4.2 % at ss and 4.2 % at
+ff.
