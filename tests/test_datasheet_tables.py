@@ -66,13 +66,18 @@ def test_energy_table_takes_the_fresh_run_and_its_shares():
     assert line_of(lines, "whole macro")[-2:] == ["4.000", "100.0"]
 
 
+def run_with_log(folder, bench, point, log):
+    """A run folder with one row of values and one bench log."""
+    (folder / "spec" / bench / point).mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npattern,tt aged=0,0.0,,schematic\n")
+    (folder / "spec" / bench / point / "command.log").write_text(log)
+    return tables.Run(folder)
+
+
 def test_energy_table_needs_every_block(tmp_path):
-    folder = tmp_path / "spec" / "pattern" / "tt_aged_0"
-    folder.mkdir(parents=True)
-    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npattern,tt aged=0,0.0,,schematic\n")
-    (folder / "command.log").write_text("read_energy_pj = 4.0\nenergy_sense_pj = 2.0\n")
+    run = run_with_log(tmp_path, "pattern", "tt_aged_0", "read_energy_pj = 4.0\nenergy_sense_pj = 2.0\n")
     with pytest.raises(tables.TableError, match="timing"):
-        tables.energy_table(tables.Run(tmp_path))
+        tables.energy_table(run)
 
 
 def test_read_path_gives_split_offset_and_distance():
@@ -86,9 +91,6 @@ def test_read_path_gives_split_offset_and_distance():
 
 
 def test_read_path_fails_on_a_sample_without_its_figure(tmp_path):
-    folder = tmp_path / "spec" / "sense" / "tt_sample_1"
-    folder.mkdir(parents=True)
-    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npattern,tt aged=0,0.0,,schematic\n")
-    (folder / "command.log").write_text("split_mv = 150.0\nmargin_mv = 140.0\n")
+    run = run_with_log(tmp_path, "sense", "tt_sample_1", "split_mv = 150.0\nmargin_mv = 140.0\n")
     with pytest.raises(tables.TableError, match="offset_mv"):
-        tables.read_path_table(tables.Run(tmp_path))
+        tables.read_path_table(run)

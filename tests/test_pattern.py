@@ -436,27 +436,29 @@ def test_split_of_the_wrong_sign_is_negative():
     assert pattern.sense_split(wave, cycles) == pytest.approx(-0.15, abs=0.01)
 
 
-def test_split_takes_the_least_read_in_both_orders():
-    cycles = short_reads()
-    small, large = split_wave(cycles, 0.10), split_wave(cycles, 0.40)
-    for first, second in ((small, large), (large, small)):
+def mixed_splits(cycles, small, large):
+    """Waves whose early reads have one split and later reads the other, in both orders."""
+    waves = []
+    for first, second in ((split_wave(cycles, small), split_wave(cycles, large)),
+                          (split_wave(cycles, large), split_wave(cycles, small))):
         mixed = dict(first)
         late = first["time"] >= edges(cycles)[2]
         for name in first:
             if name != "time":
                 mixed[name] = np.where(late, second[name], first[name])
+        waves.append(mixed)
+    return waves
+
+
+def test_split_takes_the_least_read_in_both_orders():
+    cycles = short_reads()
+    for mixed in mixed_splits(cycles, 0.10, 0.40):
         assert pattern.sense_split(mixed, cycles) == pytest.approx(0.10, abs=0.01)
 
 
 def test_split_range_takes_the_largest_read_in_both_orders():
     cycles = short_reads()
-    small, large = split_wave(cycles, 0.10), split_wave(cycles, 0.40)
-    for first, second in ((small, large), (large, small)):
-        mixed = dict(first)
-        late = first["time"] >= edges(cycles)[2]
-        for name in first:
-            if name != "time":
-                mixed[name] = np.where(late, second[name], first[name])
+    for mixed in mixed_splits(cycles, 0.10, 0.40):
         least, most = pattern.split_range(mixed, cycles)
         assert least == pytest.approx(0.10, abs=0.01)
         assert most == pytest.approx(0.40, abs=0.01)
