@@ -292,6 +292,10 @@ The bounding boxes of the drawn blocks are given in the table below.
 
 .. include:: tables/area.rst
 
+The sense amplifier is 8.13 um wide, within two column pitches of
+4.08 um, so the sixteen amplifiers are placed in two tiers under the
+array, each serving one of two neighbouring columns.
+
 .. image:: array16x16.png
 
 .. image:: sense_amp.png
@@ -306,4 +310,4 @@ from block simulations at one corner, and are read at time zero from the
 file named by the plusarg ``+sram_params``. A read that the margins say
 would fail drives Q to X and is counted in ``margin_failures``.
 
-.. |run| replace:: CI run of commit 39561e4
+.. |run| replace:: CI run of commit 6823ca8
