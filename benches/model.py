@@ -511,12 +511,12 @@ def count_replica_cells(body):
 
 
 def replica_equation(values, supply):
-    level = supply - model.underdrive(values["clamp_ratio"], values["clamp_alpha"], values["vtp_v"], supply)
-    current = model.cell_current(values["cell_k_ua"], values["cell_alpha"], values["cell_beta"], values["vtn_v"],
-                                 level, supply)
-    if current <= 0:
-        raise macro.BenchError(f"the fitted cell current at {supply} V is zero")
-    return values["rbl_cap_ff"] * supply * (1 - values["detector_ratio"]) / (values["replica_cells"] * current)
+    """The model's replica delay before its scale is fitted (ns)."""
+    try:
+        _, current = model.read_current(values, supply)
+    except ValueError:
+        raise macro.BenchError(f"the fitted cell current at {supply} V is zero") from None
+    return model.replica_ns({**values, "replica_scale": 1.0}, supply, current)
 
 
 # ==================================================================

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from retain import yield_report  # noqa: E402
-from retain.wcd import CELLS  # noqa: E402
+from retain.wcd import CELLS, wcd  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 CONDITIONS = {"tt": "1.20 V, 27 C", "ss": "1.08 V, 0 C", "ff": "1.32 V, 85 C",
@@ -276,11 +276,13 @@ def spread(values, digits):
 
 
 def distance(values):
+    """Mean over sigma, the worst-case distance of the margin to 0 mV."""
     if len(values) < 2:
         return "not run"
-    mean = sum(values) / len(values)
-    sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
-    return f"{mean / sigma:.1f}" if sigma > 0 else "no spread"
+    try:
+        return f"{wcd(values, 0.0):.1f}"
+    except ValueError:
+        return "no spread"
 
 
 ENERGY_BLOCKS = [

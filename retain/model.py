@@ -94,13 +94,19 @@ def split_v(values: dict[str, float], supply: float, current: float) -> float:
     return min(max(split, 0.0), supply)
 
 
-def read_figures(values: dict[str, float], supply: float) -> dict[str, float]:
-    """Word-line level, replica time, split and margins of a read at one supply, as the model has them."""
+def read_current(values: dict[str, float], supply: float) -> tuple[float, float]:
+    """The read word line's level (V) and one cell's current at it (uA)."""
     level = supply - underdrive(values["clamp_ratio"], values["clamp_alpha"], values["vtp_v"], supply)
     current = cell_current(values["cell_k_ua"], values["cell_alpha"], values["cell_beta"], values["vtn_v"],
                            level, supply)
     if current <= 0:
         raise ValueError(f"no read current at {supply:g} V")
+    return level, current
+
+
+def read_figures(values: dict[str, float], supply: float) -> dict[str, float]:
+    """Word-line level, replica time, split and margins of a read at one supply, as the model has them."""
+    level, current = read_current(values, supply)
     split = split_v(values, supply, current)
     flip = values["flip_offset_v"] + values["flip_slope"] * supply
     return {
